@@ -1,0 +1,42 @@
+# Emmol build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+VVP := build/rtl/sar_cal_cosim.vvp
+
+.PHONY: all rtl whole test pytest signoff synth clean
+
+all: whole
+
+# compile the logic for d_cosim
+rtl: $(VVP)
+
+$(VVP): rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/sar_cal_cosim.sv rtl/sar_cal.sv
+
+# synthesise the logic once as a syntax and synthesis check
+synth: rtl/sar_cal.sv
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/sar_cal.sv; synth -top sar_cal; stat"
+
+# run the whole circuit at typical and print the results table
+whole: rtl
+	$(SIGNOFF) sim signoff/emmol.toml whole --corner tt
+	@cat build/signoff/emmol.sim.whole/spec/table.md 2>/dev/null || true
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl synth
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""RF bench at the trimmed code"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from emmol.lna_bench import BenchError, environment, noise_figure, settle, small_signal, trim_search
+
+
+def main():
+    env = environment()
+    try:
+        code = trim_search(env)
+        sensing = settle(env, "trimmed_sense", code, sense_on=True)
+        idle = settle(env, "trimmed_idle", code, sense_on=False)
+        sparam = small_signal(env, code, idle)
+        noise = noise_figure(env, code, idle)
+    except BenchError as error:
+        sys.exit(f"rf: {error}")
+
+    print(f"code = {code}")
+    print(f"core_ua = {idle['core_a'] * 1e6:.3f}")
+    print(f"core_sense_ua = {sensing['core_a'] * 1e6:.3f}")
+    print(f"balance_mv = {sensing['vab'] * 1e3:.3f}")
+    print(f"replica_error_pct = {(sensing['input_a'] / sensing['replica_a'] - 1) * 100:.3f}")
+    print(f"drain_difference_mv = {sensing['drain_difference_v'] * 1e3:.3f}")
+    print(f"m1_drain_ua = {idle['input_a'] * 1e6:.3f}")
+    print(f"sense_ua = {idle['cal_a'] * 1e6:.4f}")
+    print(f"vrfout_mv = {idle['vrfout'] * 1e3:.4f}")
+    print(f"nf_db = {noise['noise_nf_db']:.4f}")
+    print(f"s21_db = {sparam['s21_f0']:.4f}")
+    print(f"s11_db = {sparam['s11_worst']:.4f}")
+    print(f"mu_min = {sparam['mu_min']:.6f}")
+
+
+if __name__ == "__main__":
+    main()

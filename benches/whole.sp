@@ -1,0 +1,38 @@
+Emmol whole bench: trim, then a 915 MHz tone
+
+.include $ROOT/benches/whole_circuit.inc
+
+* tone of -40 dBm available from 50 ohm, from 12 us
+vtone tone_source 0 dc 0 sin(0 6.3246m 915meg 12u)
+rsource tone_source rfin 50
+
+* steps of about 30 ps while the tone runs, forced by the edges of an unconnected pulse
+vsteps steps 0 pulse(0 1 12u 27p 27p 0 109.29p)
+rsteps steps 0 1k
+
+* quadrature mixers for the output amplitude
+bmix_in mix_in 0 v = v(rfout) * sin(2 * 3.14159265358979 * 915e6 * (time - 12u))
+bmix_quad mix_quad 0 v = v(rfout) * cos(2 * 3.14159265358979 * 915e6 * (time - 12u))
+
+.control
+set num_threads=1
+shell ln -sf $ROOT/build/rtl/sar_cal_cosim.vvp sar_cal_cosim.vvp
+save v(done) v(rfout) v(mix_in) v(mix_quad)
+tran 5n 12.11u
+
+* done must come before the tone
+meas tran done_s when v(done)=0.6 rise=1
+
+* amplitude over the last 50 cycles
+let cycle = 1 / 915e6
+let window_stop = 12u + 100 * cycle
+let window_start = 12u + 50 * cycle
+meas tran in_phase integ v(mix_in) from=$&window_start to=$&window_stop
+meas tran quadrature integ v(mix_quad) from=$&window_start to=$&window_stop
+let amplitude = 2 * sqrt(in_phase^2 + quadrature^2) / (window_stop - window_start)
+let gain_db = 20 * log10(2 * amplitude / 6.3246m)
+let done_us = (done_s - 1u) * 1e6
+echo "done_us = $&done_us"
+echo "gain_db = $&gain_db"
+.endc
+.end

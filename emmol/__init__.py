@@ -1,0 +1,1 @@
+"""Emmol design scripts."""

@@ -1,0 +1,270 @@
+"""Shared steps of the command benches"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = 5
+CEX_CODE = 4
+BAND_HZ = (902e6, 928e6)
+F0_HZ = 915e6
+BOLTZMANN = 1.380649e-23
+T0_KELVIN = 290.0
+SOURCE_OHM = 50.0
+SETTLE_S = 6e-6
+SENSE_ON_S = 3e-6
+RAMP_S = 1e-6
+AVERAGE_S = 0.5e-6
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*|nan|inf)\b", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        sys.exit(f"bench: {missing} is not set; run this bench through signoff")
+
+
+def circuit(env, code, sense_on, ramp=False):
+    """The whole analog top with its digital pins driven static.
+
+    With ramp set, the supplies and the reference current rise from zero, so that a transient starts
+    from the trivial operating point at zero supply.
+    """
+    supply = f"pwl(0 0 {RAMP_S} {{vdd}})" if ramp else "{vdd}"
+    reference = f"pwl(0 0 {RAMP_S} 10u)" if ramp else "10u"
+    lines = [
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice' / 'lna.sp'}",
+        f"vrf vdd_rf 0 {supply}",
+        f"vana vdd 0 {supply}",
+        f"vcal vdd_cal 0 {supply}",
+        f"iiref 0 iref {reference}",
+        "rirefsource iref 0 10meg",
+    ]
+    for bit in range(BITS):
+        level = supply if code >> bit & 1 else "0"
+        lines.append(f"vcode{bit} code{bit} 0 {level}")
+    for bit in range(3):
+        level = supply if CEX_CODE >> bit & 1 else "0"
+        lines.append(f"vcex{bit} cex{bit} 0 {level}")
+    # raise sense_en only after start-up, as the logic does, because the DAC tracks its reference while
+    # sense_en is low and holds it while high
+    if sense_on:
+        lines.append(f"vsense sense_en 0 pwl(0 0 {SENSE_ON_S} 0 {SENSE_ON_S + 2e-9} {{vdd}})")
+    else:
+        lines.append("vsense sense_en 0 0")
+    # hold clk high so that the comparator rests in reset
+    lines.append(f"vclk clk 0 {supply}")
+    lines.append(
+        "xdut rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 "
+        "sense_en cmp vdd_rf vdd vdd_cal 0 lna"
+    )
+    return lines
+
+
+def simulate(env, name, lines, control):
+    deck = env["folder"] / f"{name}.sp"
+    deck.write_text(
+        f"{name}\n" + "\n".join(lines) + "\n.control\nset num_threads=1\n"
+        + "\n".join(control) + "\n.endc\n.end\n"
+    )
+    print(f"bench: running {deck.name}", file=sys.stderr, flush=True)
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=env["folder"], capture_output=True, text=True
+    )
+    output = result.stdout + result.stderr
+    (env["folder"] / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
+        raise BenchError(f"ngspice failed in {deck.name}; see {name}.log")
+    return {key: float(value) for key, value in FIGURE.findall(result.stdout)}
+
+
+def require(figures, keys, name):
+    missing = [key for key in keys if key not in figures or not math.isfinite(figures[key])]
+    if missing:
+        raise BenchError(f"{name} printed no value for {', '.join(missing)}")
+    return figures
+
+
+def read_final_voltages(path):
+    """Last value of every node voltage in an ASCII raw file."""
+    text = path.read_text()
+    header, _, values = text.partition("Values:\n")
+    names = []
+    in_variables = False
+    for line in header.splitlines():
+        if line.startswith("Variables:"):
+            in_variables = True
+            continue
+        if in_variables:
+            fields = line.split()
+            if len(fields) >= 3:
+                names.append((fields[1], fields[2]))
+    count = len(names)
+    numbers = values.split()
+    if count == 0 or len(numbers) < count + 1:
+        raise BenchError(f"{path.name} holds no data")
+    # each point is an index followed by one value per variable
+    stride = count + 1
+    points = len(numbers) // stride
+    last = numbers[(points - 1) * stride + 1: points * stride]
+    voltages = {}
+    for (name, kind), value in zip(names, last):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        node = match.group(1) if match else name
+        if kind == "voltage" and "#" not in node and node != "time":
+            voltages[node] = float(value)
+    return voltages
+
+
+def settle(env, name, code, sense_on):
+    """Transient from a cold start to a settled state, with supply currents averaged at its end.
+
+    Supply and sense currents are taken from a transient, not from an operating point, because a failed
+    operating point can leave the comparator latch or the bias loop at a false solution.
+    """
+    lines = circuit(env, code, sense_on, ramp=True) + ["rsource rfin 0 50", "rload rfout 0 50"]
+    start = SETTLE_S - AVERAGE_S
+    control = [
+        "set filetype=ascii",
+        f"tran 10n {SETTLE_S}",
+        "let rf_current = -i(vrf)",
+        "let cal_current = -i(vcal)",
+        "let analog_current = -i(vana)",
+        "let balance = v(xdut.b) - v(xdut.a)",
+        f"meas tran core_a avg rf_current from={start} to={SETTLE_S}",
+        f"meas tran core_early_a avg rf_current from={start - AVERAGE_S} to={start}",
+        f"meas tran cal_a avg cal_current from={start} to={SETTLE_S}",
+        f"meas tran analog_a avg analog_current from={start} to={SETTLE_S}",
+        f"meas tran vab avg balance from={start} to={SETTLE_S}",
+        f"meas tran vbias avg v(xdut.bias) from={start} to={SETTLE_S}",
+        f"meas tran vrfout avg v(rfout) from={start} to={SETTLE_S}",
+        f"meas tran vx avg v(xdut.xcore.x) from={start} to={SETTLE_S}",
+        f"write {name}.raw",
+    ]
+    # sum the drain currents of M1 and of its replica, finger instance by finger instance
+    input_devices = [f"@n.xdut.xcore.xm1_{index:02d}.nsg13_lv_nmos[ids]" for index in range(1, 33)]
+    replica_devices = [f"@n.xdut.xreplica.xmr{index}.nsg13_lv_nmos[ids]" for index in range(32)]
+    control[1:1] = ["save all " + " ".join(input_devices + replica_devices)]
+    control[-1:-1] = [
+        "let input_ids = " + " + ".join(input_devices),
+        "let replica_ids = " + " + ".join(replica_devices),
+        f"meas tran input_a avg input_ids from={start} to={SETTLE_S}",
+        f"meas tran replica_a avg replica_ids from={start} to={SETTLE_S}",
+        "let drain_difference = v(xdut.xcore.x) - v(xdut.xreplica.drain)",
+        f"meas tran drain_difference_v avg drain_difference from={start} to={SETTLE_S}",
+    ]
+    figures = simulate(env, name, lines, control)
+    keys = ("core_a", "core_early_a", "cal_a", "analog_a", "vab", "vbias", "vrfout", "vx",
+            "input_a", "replica_a", "drain_difference_v")
+    require(figures, keys, name)
+    drift = abs(figures["core_a"] - figures["core_early_a"]) / max(figures["core_a"], 1e-12)
+    if drift > 1e-3:
+        raise BenchError(f"{name}: the core current still moves {drift * 100:.2f}% at the end of the settling run")
+    figures["nodes"] = read_final_voltages(env["folder"] / f"{name}.raw")
+    return figures
+
+
+def trim_search(env):
+    """Binary search as the logic runs it, with the comparator's decision taken from v(b) - v(a)."""
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        figures = settle(env, f"trial_{trial:02d}", trial, sense_on=True)
+        too_high = figures["vab"] > 0
+        print(f"bench: trial code {trial:2d}  v(b)-v(a) = {figures['vab'] * 1e3:+.2f} mV"
+              f"  core {figures['core_a'] * 1e6:.1f} uA  -> {'clear' if too_high else 'keep'}",
+              file=sys.stderr, flush=True)
+        if not too_high:
+            code = trial
+    return code
+
+
+def nodesets(state):
+    return [f".nodeset v({node})={value:.6g}" for node, value in sorted(state["nodes"].items())]
+
+
+def small_signal(env, code, state):
+    lines = circuit(env, code, sense_on=False) + nodesets(state)
+    lines += [
+        "vport1 rfin 0 dc 0 ac 1 portnum 1 z0=50",
+        "vport2 rfout 0 dc 0 ac 0 portnum 2 z0=50",
+    ]
+    control = [
+        "op",
+        "let rf_current = -i(vrf)",
+        'echo "op_core_a = $&rf_current"',
+        "sp lin 100 0.1e9 10e9",
+        "let delta = s_1_1*s_2_2 - s_1_2*s_2_1",
+        "let mu = (1 - abs(s_1_1)^2)/(abs(s_2_2 - delta*conj(s_1_1)) + abs(s_1_2*s_2_1))",
+        "meas sp mu_min min mu",
+        f"sp lin 27 {BAND_HZ[0]} {BAND_HZ[1]}",
+        "let s11 = db(s_1_1)",
+        "let s21 = db(s_2_1)",
+        "meas sp s11_worst max s11",
+        f"meas sp s21_f0 find s21 at={F0_HZ}",
+    ]
+    figures = simulate(env, "sparam", lines, control)
+    require(figures, ("op_core_a", "mu_min", "s11_worst", "s21_f0"), "sparam")
+    check_operating_point(figures["op_core_a"], state, "sparam")
+    return figures
+
+
+def check_operating_point(core_a, state, name):
+    """Refuse an operating point that left the settled state."""
+    if abs(core_a - state["core_a"]) > 0.005 * state["core_a"]:
+        raise BenchError(f"{name}: operating point core current {core_a * 1e6:.1f} uA, "
+                         f"settled {state['core_a'] * 1e6:.1f} uA")
+
+
+def noise_figure(env, code, state, impedance=complex(SOURCE_OHM, 0.0), name="noise"):
+    """NF against a source of the given impedance held at 290 K, with a noiseless 50 ohm load."""
+    if impedance.real <= 0:
+        raise ValueError(f"source resistance must be positive, got {impedance}")
+    lines = circuit(env, code, sense_on=False) + nodesets(state)
+    omega = 2 * math.pi * F0_HZ
+    lines += [
+        "vsource source 0 dc 0 ac 1",
+        f"rsource source reactance {impedance.real} temp={T0_KELVIN - 273.15}",
+        f"rload rfout 0 {SOURCE_OHM} noisy=0",
+    ]
+    # add the source reactance as a lossless element, so that only rsource is noisy
+    # a series capacitor leaves rfin without a DC path, so a noiseless 1 Gohm gives it one
+    if impedance.imag > 0:
+        lines.append(f"lsource reactance rfin {impedance.imag / omega}")
+    elif impedance.imag < 0:
+        lines.append(f"csource reactance rfin {-1 / (omega * impedance.imag)}")
+        lines.append("rdcpath rfin 0 1e9 noisy=0")
+    else:
+        lines.append("vshort reactance rfin 0")
+    control = [
+        "op",
+        "let rf_current = -i(vrf)",
+        'echo "op_core_a = $&rf_current"',
+        f"ac lin 1 {F0_HZ} {F0_HZ}",
+        f"noise v(rfout) vsource lin 1 {F0_HZ} {F0_HZ}",
+        "let output_noise = noise1.onoise_spectrum",
+        "let gain = abs(ac1.v(rfout))",
+        f"let source_noise = sqrt(4*{BOLTZMANN}*{T0_KELVIN}*{impedance.real})*gain",
+        "let nf = 20*log10(output_noise/source_noise)",
+        'echo "noise_nf_db = $&nf"',
+        'echo "noise_gain = $&gain"',
+    ]
+    figures = simulate(env, name, lines, control)
+    require(figures, ("op_core_a", "noise_nf_db"), name)
+    check_operating_point(figures["op_core_a"], state, name)
+    return figures

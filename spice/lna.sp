@@ -1,0 +1,30 @@
+* Emmol LNA top
+.subckt lna rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss
+
+* input DC block and gate inductor
+* 10 pF is -17 ohm at 915 MHz, absorbed into Lg
+xcblk rfin g1 cap_cmim w=81.6u l=81.6u
+xlg g1 g ind_q10 l=22.7n
+
+* RF core and its lumped inductors
+* Ls of 1.3 nH sets part of Re(Zin), the rest of 50 ohm is Lg's loss and M1's own gate resistance
+xcore g s d vdd_rf cex0 cex1 cex2 vss lna_core
+xls s vss ind_q10 l=1.3n
+xld vdd_rf d ind_q10 l=40n
+xmatch d rfout vss lna_output_match
+
+* bias and trim path
+xmirror ibias bias g vdd vss lna_bias_mirror
+xdac iref code0 code1 code2 code3 code4 sense_en ibias b vdd vss lna_dac
+xreplica bias a vdd_cal vss lna_replica
+xpair vdd_cal sense_en a b vss lna_rppd_pair
+xcomparator b a clk sense_en cmp vdd_cal vss lna_comparator
+
+* estimated wire loads between blocks
+xwbias bias vss cparasitic c=60f
+xwibias ibias vss cparasitic c=20f
+xwa a vss cparasitic c=40f
+xwb b vss cparasitic c=40f
+xwcmp cmp vss cparasitic c=15f
+xwg1 g1 vss cparasitic c=30f
+.ends lna
