@@ -4,13 +4,13 @@
 * input DC block and gate inductor
 * 10 pF is -17 ohm at 915 MHz, absorbed into Lg
 xcblk rfin g1 cap_cmim w=81.6u l=81.6u
-xlg g1 g ind_q10 l=22.7n
+xlg g1 g ind_q10 l=22.2n
 
 * RF core and its lumped inductors
 * Ls of 1.3 nH sets part of Re(Zin), the rest of 50 ohm is Lg's loss and M1's own gate resistance
 xcore g s d vdd_rf cex0 cex1 cex2 vss lna_core
 xls s vss ind_q10 l=1.3n
-xld vdd_rf d ind_q10 l=40n
+xld vdd_rf d ind_q10 l=38n
 xmatch d rfout vss lna_output_match
 
 * bias and trim path
