@@ -40,3 +40,11 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# recorded runs outside CI, at tt
+.PHONY: target-steps tone-steps
+target-steps: rtl
+	$(PYTHON) scripts/offline_runs.py target-steps | tee build/target_steps.txt
+
+tone-steps: rtl
+	$(PYTHON) scripts/offline_runs.py tone-steps | tee build/tone_steps.txt

@@ -6,10 +6,6 @@ Emmol whole bench: trim, then a 915 MHz tone
 vtone tone_source 0 dc 0 sin(0 6.3246m 915meg 12u)
 rsource tone_source rfin 50
 
-* steps of about 30 ps while the tone runs, forced by the edges of an unconnected pulse
-vsteps steps 0 pulse(0 1 12u 27p 27p 0 109.29p)
-rsteps steps 0 1k
-
 * quadrature mixers for the output amplitude
 bmix_in mix_in 0 v = v(rfout) * sin(2 * 3.14159265358979 * 915e6 * (time - 12u))
 bmix_quad mix_quad 0 v = v(rfout) * cos(2 * 3.14159265358979 * 915e6 * (time - 12u))
@@ -32,7 +28,10 @@ meas tran quadrature integ v(mix_quad) from=$&window_start to=$&window_stop
 let amplitude = 2 * sqrt(in_phase^2 + quadrature^2) / (window_stop - window_start)
 let gain_db = 20 * log10(2 * amplitude / 6.3246m)
 let done_us = (done_s - 1u) * 1e6
+let tone_points = mean(time ge 12u) * length(time)
+let tone_step_ps = (100 * cycle / tone_points) * 1e12
 echo "done_us = $&done_us"
 echo "gain_db = $&gain_db"
+echo "tone_step_ps = $&tone_step_ps"
 .endc
 .end

@@ -85,3 +85,11 @@ Bias mirror start-up
 
 Without a start-up path the bias loop rested with its bias node at zero at ss_cold, because the level-shift
 sink is then off. A weak long-L sink on the shift node starts it at every corner from a supply ramp.
+
+Time step of the tone
+---------------------
+
+The whole bench first carried an unconnected pulse source whose edges were meant to force steps of about
+30 ps while the tone runs. It added no time points: ngspice already holds the step near 19 ps, a fiftieth
+of the sine's period, from the tone's start, and keeps coarse steps before it. The pulse was removed, and
+the bench prints the mean step during the tone (tone_step_ps).

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Recorded runs outside CI"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/emmol.toml"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*)", re.M)
+
+
+def prepare(bench):
+    """Run one bench at tt through signoff, and return its run folder for variants."""
+    out = ROOT / "build" / "offline" / bench
+    print(f"offline: signoff sim {bench} at tt", flush=True)
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--out", str(out)],
+                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    folder = out / "spec" / bench / "tt"
+    if not (folder / "run.sp").exists():
+        sys.exit(f"offline: {folder}/run.sp is missing")
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    return folder
+
+
+def run_variant(folder, name, replace):
+    deck = (folder / "run.sp").read_text()
+    for old, new in replace:
+        if old not in deck:
+            sys.exit(f"offline: '{old}' not found in {folder}/run.sp")
+        deck = deck.replace(old, new)
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout, re.M | re.I):
+        sys.exit(f"offline: ngspice failed in {name}; see {folder}/{name}.log")
+    return {key: float(value) for key, value in FIGURE.findall(result.stdout)}
+
+
+def target_steps(arguments):
+    # raise the trim target across one DAC step (2.3%) in fifths with a bench current drawn from node b,
+    # and print the residue of the core current against the raised target
+    folder = prepare("trim")
+    sink_ua = 100.0
+    for fifth in range(6):
+        extra_ua = sink_ua * 0.023 * fifth / 5
+        figures = run_variant(folder, f"target_{fifth}", [
+            ("rirefsource iref 0 10meg", f"rirefsource iref 0 10meg\niextra xdut.b 0 {extra_ua:.4f}u"),
+        ])
+        target_ua = 600.0 * (1 + extra_ua / sink_ua)
+        residue = figures["core_ua"] / target_ua - 1
+        print(f"target_ua = {target_ua:.2f}  code = {figures['code']:.0f}  core_ua = {figures['core_ua']:.2f}"
+              f"  residue_pct = {residue * 100:+.3f}", flush=True)
+
+
+def tone_steps(arguments):
+    # compare the tone's gain with a run whose steps are halved to about 10 ps while the tone runs
+    # ngspice sets the step from the truncation error of reactive elements, so a second sine at twice the
+    # tone frequency into its own RC, apart from the circuit, halves the step only from the tone's start
+    folder = prepare("whole")
+    normal = run_variant(folder, "steps_normal", [])
+    fine = run_variant(folder, "steps_fine", [
+        ("rsource tone_source rfin 50", "rsource tone_source rfin 50\nvfine fine_source 0 sin(0 1 1830meg 12u)\nrfine fine_source fine 100\ncfine fine 0 1p"),
+    ])
+    print(f"gain_db = {normal['gain_db']:.4f}  tone_step_ps = {normal['tone_step_ps']:.2f}")
+    print(f"gain_fine_db = {fine['gain_db']:.4f}  tone_step_fine_ps = {fine['tone_step_ps']:.2f}")
+    print(f"difference_db = {normal['gain_db'] - fine['gain_db']:+.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("target-steps", help="trim residue with the target stepped across one step").set_defaults(run=target_steps)
+    commands.add_parser("tone-steps", help="tone gain against a run with finer time steps").set_defaults(run=tone_steps)
+    arguments = parser.parse_args()
+    arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    main()

@@ -93,6 +93,8 @@ in signoff/pending.
 | `make test` | runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make rtl` | compiles rtl/ for d_cosim into build/rtl/ |
 | `make synth` | synthesises rtl/sar_cal.sv with Yosys as a check |
+| `make target-steps` | outside CI: the trim bench at tt with its target raised across one DAC step in fifths, printing the trim residue |
+| `make tone-steps` | outside CI: the whole bench at tt against a run with half its time step while the tone runs |
 | `signoff sim signoff/emmol.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
 `.ci/run` installs what the checks use, runs `make test` and prints signoff/pending.
