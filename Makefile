@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/sar_cal_cosim.vvp
 
-.PHONY: all rtl whole test pytest signoff synth clean
+.PHONY: all rtl whole test pytest signoff synth deps clean
 
 all: whole
 
@@ -27,7 +27,11 @@ whole: rtl
 	$(SIGNOFF) sim signoff/emmol.toml whole --corner tt
 	@cat build/signoff/emmol.sim.whole/spec/table.md 2>/dev/null || true
 
-pytest:
+# install the Python packages that the tests import, where they are missing
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl synth

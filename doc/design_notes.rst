@@ -92,4 +92,5 @@ Time step of the tone
 The whole bench first carried an unconnected pulse source whose edges were meant to force steps of about
 30 ps while the tone runs. It added no time points: ngspice already holds the step near 19 ps, a fiftieth
 of the sine's period, from the tone's start, and keeps coarse steps before it. The pulse was removed, and
-the bench prints the mean step during the tone (tone_step_ps).
+the bench prints the mean step during the tone (tone_step_ps). A second sine into its own RC, apart from the
+circuit, does shorten the step, and at 9.5 ps the gain at tt reads 0.10 dB higher (make tone-steps).

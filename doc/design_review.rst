@@ -60,7 +60,7 @@ the case, and says where none has been run yet.
      - medium
      - The trim bench carries the calibration rows and the samples. The whole bench adds the tone at the
        four corners only.
-     - CI prints the spec check's wall time (333 s for all benches on 8 cores); per-bench times are not printed. Before the tone the steps stay coarse, and while it runs ngspice holds them near 19 ps. make tone-steps (whole bench at tt, schematic, outside CI): TONE_RESULT
+     - CI prints the spec check's wall time (333 s for all benches on 8 cores); per-bench times are not printed. Before the tone the steps stay coarse, and while it runs ngspice holds them near 19 ps. make tone-steps (whole bench at tt, schematic, outside CI) halves the step to 9.5 ps while the tone runs: the gain moves from 11.47 to 11.57 dB, 0.10 dB, at the edge of the 0.1 dB that the plan allows. The finer run agrees with rf.s21_db at tt (11.57 dB), so the bench reads about 0.1 dB low.
    * - 8
      - At ss_hot gm falls about 14% and cap_cmim rises 10% with the Cex code held, losing 2.4 to 2.7 dB of
        S21 and leaving 0.3 to 0.6 dB for extraction.
