@@ -99,4 +99,13 @@ xresetn2 resetsrc hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; series p
 xoutp out hold_n vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1   ; drives the logic input and wiring
 xoutn out hold_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1           ; drives the logic input and wiring
 
+* estimated wire loads, alike on both sides
+xwnodel node_l vss cparasitic c=3f
+xwnoder node_r vss cparasitic c=3f
+xwlatl lat_l vss cparasitic c=3f
+xwlatr lat_r vss cparasitic c=3f
+xwtail tail vss cparasitic c=3f
+xwstrobe strobe vss cparasitic c=5f
+xwout out vss cparasitic c=5f
+
 .ends lna_comparator

@@ -183,4 +183,11 @@ xpc4_14 bit4 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1   ; current unit, 0.9 uA
 xpc4_15 bit4 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1   ; current unit, 0.9 uA
 xps4 ibias codeb4 bit4 vdd sg13_lv_pmos w=16u l=0.13u ng=8   ; switch, width scaled with the bit
 
+* estimated wire loads
+xwpref pref vss cparasitic c=30f
+xwiref iref vss cparasitic c=25f
+xwsinkd sinkd vss cparasitic c=25f
+xwsinks sinks vss cparasitic c=20f
+xwibias ibias vss cparasitic c=25f
+
 .ends

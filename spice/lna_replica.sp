@@ -72,4 +72,10 @@ xmc28 a vcas drain vss sg13_lv_nmos w=20u l=0.25u ng=10   ; cascode unit, M2's s
 * source degeneration
 xrs source vss vss rsil w=23.3u l=1.2u   ; 0.75 ohm typical, the DC resistance of Ls at 1.3 nH
 
+* estimated wire loads
+* the replica drain runs across the 32 input units, as M1's does in the core
+xwdrain drain vss cparasitic c=10f
+xwsource source vss cparasitic c=20f
+xwa a vss cparasitic c=15f
+
 .ends

@@ -25,4 +25,10 @@ xrb2 mid b vss rppd w=4u l=22.88u b=0   ; same unit
 xdummy1 vss vss vss rppd w=4u l=22.88u b=0 ; end of row, tied off
 xdummy2 vss vss vss rppd w=4u l=22.88u b=0 ; end of row, tied off
 
+* estimated wire loads
+xwtop top vss cparasitic c=20f
+xwa a vss cparasitic c=10f
+xwb b vss cparasitic c=10f
+xwgate gate vss cparasitic c=5f
+
 .ends lna_rppd_pair
