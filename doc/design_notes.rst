@@ -68,7 +68,7 @@ Kickback into the unequal source resistances of the two inputs (500 ohm and 3 ko
 +1.74% at tt (comparator bench). Each input now sees the other side's resistance in series, built from the
 same rppd unit, so both filter nodes have 3.5 kohm and 1 pF. Feeding the latch nodes straight into the SR
 latch made the comparator favour its last decision by about a millivolt; two inverter stages now load both
-latch nodes alike. The trip error is -0.09% at tt and -0.07% at ss_cold.
+latch nodes alike. The trip error is -0.14% at tt and -0.11% at ss_cold, with estimated wire loads on the latch nodes.
 
 Operating points
 ----------------
@@ -93,4 +93,4 @@ The whole bench first carried an unconnected pulse source whose edges were meant
 30 ps while the tone runs. It added no time points: ngspice already holds the step near 19 ps, a fiftieth
 of the sine's period, from the tone's start, and keeps coarse steps before it. The pulse was removed, and
 the bench prints the mean step during the tone (tone_step_ps). A second sine into its own RC, apart from the
-circuit, does shorten the step, and at 9.5 ps the gain at tt reads 0.10 dB higher (make tone-steps).
+circuit, does shorten the step, and at 9.5 ps the gain at tt reads 0.09 dB higher (make tone-steps).

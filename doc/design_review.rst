@@ -28,7 +28,7 @@ the case, and says where none has been run yet.
        load, and about 17 mW at tt, while the S-parameter rows still looked right.
      - high
      - A series cap_cmim DC block at rfout, absorbed into the match.
-     - rf bench at every corner prints the settled vdd_rf current, M1's summed drain current and V(rfout): 606.88 uA, 606.88 uA and 0.0 mV at tt (schematic). trim.core_ua at every corner is 591.6 to 606.9 uA.
+     - rf bench at every corner prints the settled vdd_rf current, M1's summed drain current and V(rfout): 606.88 uA, 606.88 uA and 0.0 mV at tt (schematic). trim.core_ua at every corner is 591.6 to 603.7 uA.
    * - 3
      - Ct near 1 pF is no PCSNIM point at Cgs = 0.2 pF: Re(Zopt) is about 15 ohm, and moving Ct to
        0.52 pF needs 58 nH of Lg + Ls whose loss alone costs F - 1 = 0.67.
@@ -47,7 +47,7 @@ the case, and says where none has been run yet.
        Cblk with an unbudgeted pole.
      - medium
      - The search target is raised by half a step, and M1's gate is settled before done is counted.
-     - The DAC adds half a step while sense_en is low, and the logic raises done one cycle after the sense path turns off. Stepping iref moves the DAC and the target together, so make target-steps (trim bench at tt, schematic, outside CI) raises the target instead, with a bench current drawn from node b, across one step in fifths. The residue runs +1.14, +0.68, +0.22, -0.23 and -0.68%, then the code steps from 17 to 18 and it is +1.02%, all within +-1.15%.
+     - The DAC adds half a step while sense_en is low, and the logic raises done one cycle after the sense path turns off. Stepping iref moves the DAC and the target together, so make target-steps (trim bench at tt, schematic, outside CI) raises the target instead, with a bench current drawn from node b, across one step in fifths. The residue runs -1.05% at code 16, then +0.68, +0.22, -0.23 and -0.68% at code 17 and +1.02% at code 18, all within +-1.15%.
    * - 6
      - A DAC range of +-25% barely covered MB's own mismatch and its VDS difference to M1, so the trimmed
        code reached a rail in about 2% of 20-sample runs before corner drift.
@@ -60,7 +60,7 @@ the case, and says where none has been run yet.
      - medium
      - The trim bench carries the calibration rows and the samples. The whole bench adds the tone at the
        four corners only.
-     - CI prints the spec check's wall time (333 s for all benches on 8 cores); per-bench times are not printed. Before the tone the steps stay coarse, and while it runs ngspice holds them near 19 ps. make tone-steps (whole bench at tt, schematic, outside CI) halves the step to 9.5 ps while the tone runs: the gain moves from 11.47 to 11.57 dB, 0.10 dB, at the edge of the 0.1 dB that the plan allows. The finer run agrees with rf.s21_db at tt (11.57 dB), so the bench reads about 0.1 dB low.
+     - CI prints the spec check's wall time (333 s for all benches on 8 cores); per-bench times are not printed. Before the tone the steps stay coarse, and while it runs ngspice holds them near 19 ps. make tone-steps (whole bench at tt, schematic, outside CI) halves the step to 9.5 ps while the tone runs: the gain moves from 11.34 to 11.43 dB, 0.09 dB, just inside the 0.1 dB that the plan allows, so the bench reads about 0.1 dB low.
    * - 8
      - At ss_hot gm falls about 14% and cap_cmim rises 10% with the Cex code held, losing 2.4 to 2.7 dB of
        S21 and leaving 0.3 to 0.6 dB for extraction.
@@ -72,7 +72,7 @@ the case, and says where none has been run yet.
        0.5 ns decision, 3% of a 0.3 V drop.
      - medium
      - Matched cap_cmim of 1 pF or more on both comparator inputs.
-     - comparator_trip row (comparator bench, schematic): -0.09% at tt and -0.07% at ss_cold.
+     - comparator_trip row (comparator bench, schematic): -0.14% at tt and -0.11% at ss_cold.
    * - 10
      - A supply current read with ngspice's sign passes a lone maximum when small, so a header left on
        after done could pass the sense current row.

@@ -31,7 +31,8 @@ replica, the reference sink and the comparator are off.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from the bench named, with the trimmed
-code found by that bench. Lg, Ls, Ld and the match inductor are lumped models with a Q of 10 at 915 MHz.
+code found by that bench. At tt the rf bench, which decides from the static balance, settles on code 17,
+while the trim bench, whose comparator trips 0.14% early, settles on code 16. Lg, Ls, Ld and the match inductor are lumped models with a Q of 10 at 915 MHz.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -39,11 +40,11 @@ code found by that bench. Lg, Ls, Ld and the match inductor are lumped models wi
 | S21 at 915 MHz | at least 8 dB | 11.57 | 10.26 | 12.03 | 11.97 | rf |
 | S11, worst from 902 to 928 MHz | at most -10 dB | -14.06 | -13.66 | -12.71 | -13.61 | rf |
 | stability factor mu, least from 0.1 to 10 GHz | above 1 | 1.0004 | 1.0004 | 1.0004 | 1.0004 | rf |
-| core current after trim | 552 to 648 uA | 606.9 | 596.0 | 591.6 | 603.7 | trim |
+| core current after trim | 552 to 648 uA | 593.7 | 596.0 | 591.6 | 603.7 | trim |
 | done after enable | at most 20 us | 9.50 | 9.50 | 9.50 | 9.50 | trim |
-| sense current after done | below 1 uA | 0.071 | 0.024 | 0.009 | 0.250 | trim |
-| total supply power after done | at most 1.6 mW | 0.794 | | | | trim |
-| gain of a 915 MHz tone after done | at least 8 dB | 11.47 | 10.09 | 11.84 | 11.99 | whole |
+| sense current after done | below 1 uA | 0.070 | 0.024 | 0.008 | 0.250 | trim |
+| total supply power after done | at most 1.6 mW | 0.777 | | | | trim |
+| gain of a 915 MHz tone after done | at least 8 dB | 11.34 | 10.09 | 11.84 | 11.99 | whole |
 | NF less the fitted NFmin (stretch) | at most 0.3 dB | 0.155 | | | | noisefit |
 
 The 20-sample mismatch run of the trim bench at tt gives core currents from 577.9 to 620.7 uA, with a sigma of 13.7 uA. The noise-parameter fit at tt gives
