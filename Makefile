@@ -1,6 +1,9 @@
 # Emmol build and checks
 
 PYTHON ?= python3
+# fail a piped recipe when its first command fails
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

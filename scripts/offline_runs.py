@@ -10,8 +10,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from emmol.lna_bench import FIGURE
+
 CONFIG = "signoff/emmol.toml"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*)", re.M)
 
 
 def prepare(bench):
@@ -36,8 +38,9 @@ def run_variant(folder, name, replace):
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout, re.M | re.I):
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
         sys.exit(f"offline: ngspice failed in {name}; see {folder}/{name}.log")
     return {key: float(value) for key, value in FIGURE.findall(result.stdout)}
 

@@ -8,7 +8,6 @@ import pytest
 from emmol.lna_bench import FIGURE, BenchError, read_final_voltages, require
 
 
-
 def run_deck(folder, text):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
