@@ -140,8 +140,8 @@ def settle(env, name, code, sense_on):
     lines = circuit(env, code, sense_on, ramp=True) + ["rsource rfin 0 50", "rload rfout 0 50"]
     start = SETTLE_S - AVERAGE_S
     # sum the drain currents of M1 and of its replica, finger instance by finger instance
-    input_devices = [f"@n.xdut.xcore.xm1_{index:02d}.nsg13_lv_nmos[ids]" for index in range(1, 33)]
-    replica_devices = [f"@n.xdut.xreplica.xmr{index}.nsg13_lv_nmos[ids]" for index in range(32)]
+    input_devices = [f"@n.xdut.xarray.xm1_{index:02d}.nsg13_lv_nmos[ids]" for index in range(1, 33)]
+    replica_devices = [f"@n.xdut.xarray.xmr_{index:02d}.nsg13_lv_nmos[ids]" for index in range(1, 33)]
     control = [
         "set filetype=ascii",
         "save all " + " ".join(input_devices + replica_devices),
@@ -152,7 +152,7 @@ def settle(env, name, code, sense_on):
         "let balance = v(xdut.b) - v(xdut.a)",
         "let input_ids = " + " + ".join(input_devices),
         "let replica_ids = " + " + ".join(replica_devices),
-        "let drain_difference = v(xdut.xcore.x) - v(xdut.xreplica.drain)",
+        "let drain_difference = v(xdut.x) - v(xdut.rdrain)",
         f"meas tran core_a avg rf_current from={start} to={SETTLE_S}",
         f"meas tran core_early_a avg rf_current from={start - AVERAGE_S} to={start}",
         f"meas tran cal_a avg cal_current from={start} to={SETTLE_S}",

@@ -6,17 +6,18 @@
 xcblk rfin g1 cap_cmim w=81.6u l=81.6u
 xlg g1 g ind_q10 l=22.2n
 
-* RF core and its lumped inductors
+* matched input array, RF core and its lumped inductors
 * Ls of 1.3 nH sets part of Re(Zin), the rest of 50 ohm is Lg's loss and M1's own gate resistance
-xcore g s d vdd_rf cex0 cex1 cex2 vss lna_core
+xarray g x s bias rdrain rsource bdrain bsource vss lna_input_array
+xcore g s d x vdd_rf cex0 cex1 cex2 vss lna_core
 xls s vss ind_q10 l=1.3n
 xld vdd_rf d ind_q10 l=38n
 xmatch d rfout vss lna_output_match
 
 * bias and trim path
-xmirror ibias bias g vdd vss lna_bias_mirror
+xmirror ibias bias g bdrain bsource vdd vss lna_bias_mirror
 xdac iref code0 code1 code2 code3 code4 sense_en ibias b vdd vss lna_dac
-xreplica bias a vdd_cal vss lna_replica
+xreplica rdrain rsource a vdd_cal vss lna_replica
 xpair vdd_cal sense_en a b vss lna_rppd_pair
 xcomparator b a clk sense_en cmp vdd_cal vss lna_comparator
 

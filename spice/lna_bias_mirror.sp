@@ -1,10 +1,8 @@
 * LNA bias mirror
 
-.subckt lna_bias_mirror ibias bias gate vdd vss
+.subckt lna_bias_mirror ibias bias gate drain source vdd vss
 
-* mirror device, 2 of the 32 input fingers
-xmb1 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, ratio 16
-xmb2 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, ratio 16
+* mirror source resistor, MB's 2 units sit in the input array
 xrs source vss vss rsil w=1.456u l=1.2u                       ; 12 ohm, 16 x the replica source resistor
 
 * cascode copy

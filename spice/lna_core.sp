@@ -1,40 +1,5 @@
 * LNA core
-.subckt lna_core g s d vcas cex0 cex1 cex2 vss
-
-* input device M1
-* 32 unit instances, 10 fingers of 2 um at minimum length: Cgs near 0.5 pF and gm/ID near 23 at 600 uA
-xm1_01 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_02 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_03 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_04 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_05 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_06 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_07 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_08 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_09 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_10 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_11 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_12 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_13 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_14 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_15 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_16 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_17 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_18 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_19 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_20 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_21 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_22 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_23 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_24 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_25 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_26 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_27 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_28 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_29 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_30 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_31 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
-xm1_32 x g s vss sg13_lv_nmos w=20u l=0.13u ng=10
+.subckt lna_core g s d x vcas cex0 cex1 cex2 vss
 
 * cascode M2
 * half of M1's width at 0.25 um: cascode gain above 30 with under 0.25 pF on node x

@@ -1,40 +1,6 @@
 * LNA replica of the input pair
 
-.subckt lna_replica bias a vcas vss
-
-* copy of the input device
-xmr0 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr1 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr2 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr3 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr4 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr5 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr6 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr7 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr8 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr9 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr10 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr11 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr12 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr13 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr14 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr15 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr16 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr17 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr18 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr19 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr20 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr21 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr22 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr23 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr24 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr25 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr26 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr27 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr28 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr29 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr30 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
-xmr31 drain bias source vss sg13_lv_nmos w=20u l=0.13u ng=10   ; input unit finger, full copy
+.subckt lna_replica drain source a vcas vss
 
 * cascode, wider than M2
 * R_a leaves this cascode about 0.1 V, against 0.4 V or more across M2, and at 16 units MR's drain sat
