@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/sar_cal_cosim.vvp
 
-.PHONY: all rtl whole test pytest signoff synth deps clean
+.PHONY: all rtl whole test pytest signoff synth deps clean layout
 
 all: whole
 
@@ -30,6 +30,13 @@ whole: rtl
 	$(SIGNOFF) sim signoff/emmol.toml whole --corner tt
 	@cat build/signoff/emmol.sim.whole/spec/table.md 2>/dev/null || true
 
+# draw the leaf cells with the kit's PCells, one cell at a time
+CELLS ?= lna_input_array lna_core lna_replica lna_bias_mirror lna_rppd_pair
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout:
+	@for cell in $(CELLS); do klayout -zz -r layout/draw.py -rd cells=$$cell || exit 1; done
+
 # install the Python packages that the tests import, where they are missing
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
@@ -37,7 +44,7 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl synth
+signoff: rtl synth layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -1,0 +1,24 @@
+"""Draw the Emmol leaf cells"""
+
+# run as: klayout -zz -r layout/draw.py -rd cells="lna_rppd_pair lna_core"
+
+import importlib
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+MODULES = {
+    "lna_input_array": "layout.array",
+    "lna_core": "layout.core",
+    "lna_replica": "layout.replica",
+    "lna_bias_mirror": "layout.bias_mirror",
+    "lna_rppd_pair": "layout.rppd_pair",
+}
+
+names = globals().get("cells", " ".join(MODULES)).split()
+for name in names:
+    if name not in MODULES:
+        sys.exit(f"layout: no drawing for {name}")
+    print(f"layout: drawing {name}", flush=True)
+    importlib.import_module(MODULES[name]).draw().write()
