@@ -32,6 +32,8 @@ def main():
     print(f"s21_db = {sparam['s21_f0']:.4f}")
     print(f"s11_db = {sparam['s11_worst']:.4f}")
     print(f"mu_min = {sparam['mu_min']:.6f}")
+    print(f"mu_min_ghz = {sparam['mu_min_hz'] / 1e9:.3f}")
+    print(f"mu_band_min = {sparam['mu_band_min']:.4f}")
 
 
 if __name__ == "__main__":

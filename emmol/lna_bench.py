@@ -208,6 +208,8 @@ def small_signal(env, code, state):
         "let delta = s_1_1*s_2_2 - s_1_2*s_2_1",
         "let mu = (1 - abs(s_1_1)^2)/(abs(s_2_2 - delta*conj(s_1_1)) + abs(s_1_2*s_2_1))",
         "meas sp mu_min min mu",
+        "meas sp mu_min_hz min_at mu",
+        "meas sp mu_band_min min mu from=0.5e9 to=2e9",
         f"sp lin 27 {BAND_HZ[0]} {BAND_HZ[1]}",
         "let s11 = db(s_1_1)",
         "let s21 = db(s_2_1)",
@@ -215,7 +217,7 @@ def small_signal(env, code, state):
         f"meas sp s21_f0 find s21 at={F0_HZ}",
     ]
     figures = simulate(env, "sparam", lines, control)
-    require(figures, ("op_core_a", "mu_min", "s11_worst", "s21_f0"), "sparam")
+    require(figures, ("op_core_a", "mu_min", "mu_min_hz", "mu_band_min", "s11_worst", "s21_f0"), "sparam")
     check_operating_point(figures["op_core_a"], state, "sparam")
     return figures
 
