@@ -17,9 +17,9 @@ def main():
         state = settle(env, "replica", CODE, sense_on=True)
     except BenchError as error:
         sys.exit(f"replica: {error}")
-    print(f"m1_ua = {state['input_a'] * 1e6:.3f}")
+    print(f"m1_ua = {state['core_a'] * 1e6:.3f}")
     print(f"replica_ua = {state['replica_a'] * 1e6:.3f}")
-    print(f"ratio_pct = {(state['input_a'] / state['replica_a'] - 1) * 100:.4f}")
+    print(f"ratio_pct = {(state['core_a'] / state['replica_a'] - 1) * 100:.4f}")
     print(f"drain_mv = {state['drain_difference_v'] * 1e3:.3f}")
 
 

@@ -139,19 +139,18 @@ def settle(env, name, code, sense_on):
     """
     lines = circuit(env, code, sense_on, ramp=True) + ["rsource rfin 0 50", "rload rfout 0 50"]
     start = SETTLE_S - AVERAGE_S
-    # sum the drain currents of M1 and of its replica, finger instance by finger instance
-    input_devices = [f"@n.xdut.xarray.xm1_{index:02d}.nsg13_lv_nmos[ids]" for index in range(1, 33)]
-    replica_devices = [f"@n.xdut.xarray.xmr_{index:02d}.nsg13_lv_nmos[ids]" for index in range(1, 33)]
+    # M1 carries the whole vdd_rf current. The replica's current is the vdd_cal current less the reference
+    # sink, read at the sink's switch in the DAC, because a drawn cell's devices are renumbered by extraction.
+    sink = "@n.xdut.xdac.xnsd.nsg13_lv_nmos[ids]"
     control = [
         "set filetype=ascii",
-        "save all " + " ".join(input_devices + replica_devices),
+        f"save all {sink}",
         f"tran 10n {SETTLE_S}",
         "let rf_current = -i(vrf)",
         "let cal_current = -i(vcal)",
         "let analog_current = -i(vana)",
         "let balance = v(xdut.b) - v(xdut.a)",
-        "let input_ids = " + " + ".join(input_devices),
-        "let replica_ids = " + " + ".join(replica_devices),
+        f"let replica_current = cal_current - {sink}",
         "let drain_difference = v(xdut.x) - v(xdut.rdrain)",
         f"meas tran core_a avg rf_current from={start} to={SETTLE_S}",
         f"meas tran core_early_a avg rf_current from={start - AVERAGE_S} to={start}",
@@ -159,14 +158,12 @@ def settle(env, name, code, sense_on):
         f"meas tran analog_a avg analog_current from={start} to={SETTLE_S}",
         f"meas tran vab avg balance from={start} to={SETTLE_S}",
         f"meas tran vrfout avg v(rfout) from={start} to={SETTLE_S}",
-        f"meas tran input_a avg input_ids from={start} to={SETTLE_S}",
-        f"meas tran replica_a avg replica_ids from={start} to={SETTLE_S}",
+        f"meas tran replica_a avg replica_current from={start} to={SETTLE_S}",
         f"meas tran drain_difference_v avg drain_difference from={start} to={SETTLE_S}",
         f"write {name}.raw",
     ]
     figures = simulate(env, name, lines, control)
-    keys = ("core_a", "core_early_a", "cal_a", "analog_a", "vab", "vrfout",
-            "input_a", "replica_a", "drain_difference_v")
+    keys = ("core_a", "core_early_a", "cal_a", "analog_a", "vab", "vrfout", "replica_a", "drain_difference_v")
     require(figures, keys, name)
     drift = abs(figures["core_a"] - figures["core_early_a"]) / max(figures["core_a"], 1e-12)
     if drift > 1e-3:
