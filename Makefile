@@ -56,9 +56,15 @@ clean:
 	rm -rf build
 
 # recorded runs outside CI, at tt
-.PHONY: target-steps tone-steps
+.PHONY: target-steps tone-steps crossings trim-codes
 target-steps: rtl
 	$(PYTHON) scripts/offline_runs.py target-steps | tee build/target_steps.txt
 
 tone-steps: rtl
 	$(PYTHON) scripts/offline_runs.py tone-steps | tee build/tone_steps.txt
+
+crossings: rtl
+	$(PYTHON) scripts/offline_runs.py crossings | tee build/crossings.txt
+
+trim-codes: rtl
+	$(PYTHON) scripts/offline_runs.py trim-codes | tee build/trim_codes.txt

@@ -75,11 +75,94 @@ def tone_steps(arguments):
     print(f"difference_db = {normal['gain_db'] - fine['gain_db']:+.4f}")
 
 
+CROSSINGS = """include = "signoff/emmol.toml"
+
+[[corner]]
+name = "ff_hot_low"
+process = "ff"
+vdd = 1.14
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+[[corner]]
+name = "ss_hot_bcs"
+process = "ss"
+vdd = 1.14
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+[[corner]]
+name = "ff_cold_wcs"
+process = "ff"
+vdd = 1.26
+temp = -20
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+"""
+CROSSING_CORNERS = "ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs"
+CROSSING_BENCHES = ["comparator", "replica", "bias", "trim", "rf"]
+
+
+def crossings(arguments):
+    # each block's shortest bench at the corners that cross the ranges, with every row held at each
+    folder = ROOT / "build" / "crossings"
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / "crossings.toml"
+    config.write_text(CROSSINGS)
+    print(f"offline: signoff sim {' '.join(CROSSING_BENCHES)} at {CROSSING_CORNERS}", flush=True)
+    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), *CROSSING_BENCHES,
+                             "--corner", CROSSING_CORNERS, "--samples", "0", "-j", str(arguments.jobs),
+                             "--out", str(folder / "run")], cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, end="")
+    sys.stderr.write(result.stderr)
+    table = folder / "run" / "spec" / "table.md"
+    if not table.exists():
+        sys.exit(f"offline: {table} is missing")
+    print(table.read_text(), end="")
+
+
+def trim_codes(arguments):
+    # trimmed code and core current over fixed-seed mismatch samples of the trim bench at tt
+    out = ROOT / "build" / "offline" / "trim_codes"
+    print(f"offline: signoff sim trim at tt with {arguments.samples} samples", flush=True)
+    subprocess.run(["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", str(arguments.samples),
+                    "-j", str(arguments.jobs), "--out", str(out)], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    codes = {}
+    currents = []
+    for log in sorted((out / "spec" / "trim").glob("tt_sample_*/run.log")):
+        figures = {key: float(value) for key, value in FIGURE.findall(log.read_text())}
+        if "code" not in figures or "core_ua" not in figures:
+            sys.exit(f"offline: {log} holds no code or core current")
+        codes[int(figures["code"])] = codes.get(int(figures["code"]), 0) + 1
+        currents.append(figures["core_ua"])
+    if len(currents) != arguments.samples:
+        sys.exit(f"offline: {len(currents)} of {arguments.samples} samples gave figures")
+    for code in sorted(codes):
+        print(f"code = {code}  samples = {codes[code]}")
+    print(f"samples = {len(currents)}")
+    print(f"code_min = {min(codes)}")
+    print(f"code_max = {max(codes)}")
+    print(f"core_min_ua = {min(currents):.2f}")
+    print(f"core_max_ua = {max(currents):.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("target-steps", help="trim residue with the target stepped across one step").set_defaults(run=target_steps)
     commands.add_parser("tone-steps", help="tone gain against a run with finer time steps").set_defaults(run=tone_steps)
+    crossing = commands.add_parser("crossings", help="the shortest benches at the crossing corners")
+    crossing.add_argument("--jobs", type=int, default=4)
+    crossing.set_defaults(run=crossings)
+    codes = commands.add_parser("trim-codes", help="trimmed code over fixed-seed mismatch samples at tt")
+    codes.add_argument("--samples", type=int, default=100)
+    codes.add_argument("--jobs", type=int, default=4)
+    codes.set_defaults(run=trim_codes)
     arguments = parser.parse_args()
     arguments.run(arguments)
 
