@@ -18,7 +18,9 @@ MODULES = {
 
 names = globals().get("cells", " ".join(MODULES)).split()
 for name in names:
+    # KLayout exits 0 on SystemExit with a message, so print it and exit with a number
     if name not in MODULES:
-        sys.exit(f"layout: no drawing for {name}")
+        print(f"layout: no drawing for {name}", file=sys.stderr)
+        raise SystemExit(1)
     print(f"layout: drawing {name}", flush=True)
     importlib.import_module(MODULES[name]).draw().write()

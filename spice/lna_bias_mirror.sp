@@ -27,10 +27,4 @@ xmf bias bias vss vss sg13_lv_nmos w=4u l=0.13u ng=2     ; 2 mirror fingers, abo
 xcb bias vss cap_cmim w=40u l=40u   ; 2.4 pF, keeps the loop stable with the replica gates
 xrf bias gate vss rppd w=1u l=25u   ; 6.5 kohm, 70 ns into the 11 pF at the gate, larger is quieter but slower
 
-* estimated wire loads
-xwdrain drain vss cparasitic c=15f
-xwshift shift vss cparasitic c=10f
-xwibias ibias vss cparasitic c=10f
-xwsource source vss cparasitic c=10f
-
 .ends

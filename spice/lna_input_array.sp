@@ -74,4 +74,44 @@ xmr_32 rdrain bias rsource vss sg13_lv_nmos w=20u l=0.13u ng=10
 xmb_1 bdrain bias bsource vss sg13_lv_nmos w=20u l=0.13u ng=10
 xmb_2 bdrain bias bsource vss sg13_lv_nmos w=20u l=0.13u ng=10
 
+* dummies on vss with two fingers, the row ends first and then the rows above and below
+xdummy_01 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_02 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_03 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_04 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_05 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_06 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_07 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_08 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_09 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_10 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_11 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_12 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_13 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_14 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_15 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_16 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdummy_17 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_18 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_19 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_20 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_21 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_22 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_23 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_24 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_25 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_26 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_27 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_28 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_29 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_30 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_31 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_32 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_33 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_34 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_35 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_36 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_37 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+xdummy_38 vss vss vss vss sg13_lv_nmos w=4u l=2.17u ng=2
+
 .ends lna_input_array

@@ -13,22 +13,16 @@ xheader top gate vdd_cal vdd_cal sg13_lv_pmos w=144u l=0.2u ng=36    ; 700 uA wi
 * Every unit is 1.5 kohm (w 4 um), so R_a is three in parallel and R_b two in series from one unit.
 * The ratio then spreads as sqrt(1/3 + 1/2) of one unit, and 92 um2 a unit keeps that under 0.2%.
 xra1 top a vss rppd w=4u l=22.88u b=0   ; 1.5 kohm unit, width for matching
-xra2 top a vss rppd w=4u l=22.88u b=0   ; same unit
-xra3 top a vss rppd w=4u l=22.88u b=0   ; same unit
+xra2 top a vss rppd w=4u l=22.88u b=0
+xra3 top a vss rppd w=4u l=22.88u b=0
 
 * R_b, two units in series
-xrb1 top mid vss rppd w=4u l=22.88u b=0 ; same unit
-xrb2 mid b vss rppd w=4u l=22.88u b=0   ; same unit
+xrb1 top mid vss rppd w=4u l=22.88u b=0 ; same unit as R_a
+xrb2 mid b vss rppd w=4u l=22.88u b=0
 
 * Row dummies
 * The row is placed as dummy, a1, b1, a2, b2, a3, dummy, so both resistors share one centroid.
-xdummy1 vss vss vss rppd w=4u l=22.88u b=0 ; end of row, tied off
-xdummy2 vss vss vss rppd w=4u l=22.88u b=0 ; end of row, tied off
-
-* estimated wire loads
-xwtop top vss cparasitic c=20f
-xwa a vss cparasitic c=10f
-xwb b vss cparasitic c=10f
-xwgate gate vss cparasitic c=5f
+xdummy1 vss vss vss rppd w=4u l=22.88u b=0 ; same unit, end of row, tied off
+xdummy2 vss vss vss rppd w=4u l=22.88u b=0
 
 .ends lna_rppd_pair
