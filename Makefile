@@ -32,6 +32,7 @@ whole: rtl
 
 # draw the leaf cells with the kit's PCells, one cell at a time
 CELLS ?= lna_input_array lna_core lna_replica lna_bias_mirror lna_rppd_pair
+PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 layout:
@@ -39,7 +40,7 @@ layout:
 
 # install the Python packages that the tests import, where they are missing
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
