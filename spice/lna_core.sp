@@ -42,9 +42,4 @@ xsw2 b2 cex2 s vss sg13_lv_nmos w=4u l=0.13u ng=4
 * 2 pF holds M2's gate at ground for RF, so the cascode stays stable to 10 GHz
 xcvcas vcas vss cap_cmim w=36.5u l=36.5u
 
-* estimated wire loads
-xwg g vss cparasitic c=25f
-xws s vss cparasitic c=20f
-xwx x vss cparasitic c=10f
-xwd d vss cparasitic c=20f
 .ends lna_core
