@@ -22,23 +22,38 @@ ROW_DUMMY = {"w": "4u", "l": "2.17u", "ng": "2"}
 END_DUMMY_WIDTH = 1.32
 GAP = 0.9
 
-# rails over each row, (bottom, top) from the row's diffusion edge
-SOURCE_BUS = {"M1": (-1.95, 1.0), "MR": (1.3, 4.25)}
-DRAIN_BUS = {"M1": (2.6, 3.4), "MR": (3.7, 4.4)}
-GATE_BUS = {"M1": (4.7, 5.5), "MR": (5.8, 6.3)}
-TIE_Y = 4.2
-ISLAND = (0.05, 2.35)
-SOURCE_VIA_Y = {"M1": 0.45, "MR": 1.8}
+# unit straps on Metal2, (bottom, top) from the row's diffusion edge
+SOURCE_STRAP = (0.1, 0.5)
+DRAIN_STRAP = (1.55, 1.85)
+GATE_VIA_Y = 2.33
 
-# trunks at the array's sides, M1's on the left and mirrored for MR on the right
-TRUNK_WIDTH = 6.0
-TRUNK_GAP = 0.4
-DRAIN_TRUNK_WIDTH, GATE_TRUNK_WIDTH = 1.5, 2.0
+# Row tracks as (layer, centre, width), centres from the row's diffusion edge. M1's and MR's tracks
+# alternate up the row pitch, each device's three nets on three layers, and MR's set is M1's moved by
+# half a pitch. Every RF track then has only replica tracks beside it and no other net's metal above or
+# below it, because plate and sidewall coupling to a bias net loads g, s and x as much as ground does.
+TRACKS = {
+    "M1": {"source": ("Metal5", 0.3, 0.9), "gate": ("Metal3", 2.6, 0.2), "drain": ("Metal4", 4.95, 0.2)},
+    "MR": {"source": ("Metal5", -2.95, 0.9), "gate": ("Metal3", 5.85, 0.2), "drain": ("Metal4", 1.7, 0.2)},
+}
+DRAIN_RISER = (0.45, 0.75)
+GATE_RISER = (2.55, 2.85)
+SOURCE_RISER = (4.1, 5.3)
+SOURCE_PAD = (1.3, 5.35)
+TIE_Y = 4.2
+
+# Source trunks on TopMetal1 down the middle to the bottom edge, M1's left of the centre line and
+# MR's mirrored; gate and drain trunks at the array's sides
+SOURCE_TRUNK = (1.5, 5.5)
+SOURCE_PAD_HEIGHT = 1.9
+GATE_TRUNK = (5.6, 5.9)
+DRAIN_TRUNK = (4.6, 4.9)
+TRUNK_REGION = 6.4
 PORTS = {"M1": ("g", "x", "s"), "MR": ("bias", "rdrain", "rsource")}
 
 # via counts of each unit's source path
-SOURCE_VIA1 = 12
-SOURCE_VIA_COLUMNS, SOURCE_VIA_ROWS = 13, 2
+SOURCE_VIA1 = 6
+SOURCE_VIA_COLUMNS, SOURCE_VIA_ROWS = 10, 1
+TOP_VIA_COLUMNS, TOP_VIA_ROWS = 4, 2
 
 
 def column_x(column):
@@ -69,7 +84,8 @@ class Array:
     def __init__(self):
         self.canvas = Canvas("lna_input_array")
         self.right = column_x(COLUMNS - 1) + UNIT_WIDTH
-        self.width = self.right + TRUNK_GAP + TRUNK_WIDTH
+        self.width = self.right + TRUNK_REGION
+        self.centre = self.width / 2
         self.top = row_y(ROWS) + TIE_Y + 0.8
 
     def vias(self, bottom, top, x, y, columns, rows):
@@ -97,33 +113,58 @@ class Array:
         self.canvas.place(self.canvas.pcell("nmos", **UNIT), x, y)
         self.gate_bar(x, y, 10, 0.405, STRIPE_PITCH)
 
-        # strap sources low and drains high, two vias on every stripe
+        # strap sources low and drains high, one via on every stripe
         for stripe in range(11):
-            self.vias("Metal1", "Metal2", x + 0.15 + STRIPE_PITCH * stripe, y + (0.45 if stripe % 2 == 0 else 1.55), 1, 2)
-        box("Metal2", x + 0.005, y + 0.1, x + UNIT_WIDTH - 0.005, y + 0.8)
-        box("Metal2", x + 0.515, y + 1.2, x + 4.885, y + 1.9)
+            if stripe % 2 == 0:
+                self.vias("Metal1", "Metal2", x + 0.15 + STRIPE_PITCH * stripe, y + sum(SOURCE_STRAP) / 2, 1, 1)
+            else:
+                self.vias("Metal1", "Metal2", x + 0.15 + STRIPE_PITCH * stripe, y + sum(DRAIN_STRAP) / 2, 1, 1)
+        box("Metal2", x + 0.005, y + SOURCE_STRAP[0], x + UNIT_WIDTH - 0.005, y + SOURCE_STRAP[1])
+        box("Metal2", x + 0.515, y + DRAIN_STRAP[0], x + 4.885, y + DRAIN_STRAP[1])
+        self.vias("Metal1", "Metal2", x + sum(GATE_RISER) / 2, y + GATE_VIA_Y, 2, 1)
+        box("Metal2", x + 2.325, y + 2.185, x + 3.075, y + 2.475)
+        if device == "M1":
+            self.m1_taps(x, y)
+        else:
+            self.replica_taps(x, y, device)
 
-        # run the gate up to its rail
-        gate_top = GATE_BUS["MR" if device == "MB" else device][1]
-        box("Metal2", x + 2.325, y + 2.185, x + 3.075, y + gate_top)
-        self.vias("Metal1", "Metal2", x + 2.7, y + 2.33, 2, 1)
-        self.rail_vias(x + 2.7, y, GATE_BUS["MR" if device == "MB" else device])
+    def m1_taps(self, x, y):
+        """Gate on its track over the gate bar, drain up a riser, source straight up from its strap."""
+        box = self.canvas.box
+        tracks = TRACKS["M1"]
+        gate_y = y + tracks["gate"][1]
+        box("Metal2", x + 2.325, y + 2.185, x + 3.075, gate_y + 0.15)
+        self.vias("Metal2", "Metal3", x + sum(GATE_RISER) / 2, gate_y, 2, 1)
+
+        drain_y = y + tracks["drain"][1]
+        box("Metal2", x + DRAIN_RISER[0], y + DRAIN_STRAP[0], x + DRAIN_RISER[1], drain_y)
+        self.drain_stack(x + sum(DRAIN_RISER) / 2, drain_y)
+
+        self.vias("Metal2", "Metal5", x + UNIT_WIDTH / 2, y + sum(SOURCE_STRAP) / 2, SOURCE_VIA_COLUMNS, SOURCE_VIA_ROWS)
+
+    def drain_stack(self, x, y):
+        """Two vias from Metal2 to a drain track, with the Metal3 between them grown to its minimum area."""
+        self.vias("Metal2", "Metal4", x, y, 2, 1)
+        self.canvas.box("Metal3", x - 0.4, y - 0.15, x + 0.4, y + 0.15)
+
+    def replica_taps(self, x, y, device):
+        """Drain onto the track over its strap, gate up a riser, source down a riser to the track below the
+        row. MB takes only the gate, because its drain and source leave through the gaps beside it."""
+        box = self.canvas.box
+        tracks = TRACKS["MR"]
+        gate_y = y + tracks["gate"][1]
+        box("Metal2", x + GATE_RISER[0], y + 2.185, x + GATE_RISER[1], gate_y)
+        self.vias("Metal2", "Metal3", x + sum(GATE_RISER) / 2, gate_y, 2, 1)
         if device == "MB":
             return
 
-        # run the drain up to its rail
-        drain = DRAIN_BUS[device]
-        box("Metal2", x + 0.95, y + 1.2, x + 1.65, y + drain[1])
-        self.rail_vias(x + 1.3, y, drain)
+        self.drain_stack(x + UNIT_WIDTH / 2, y + tracks["drain"][1])
 
-        # lift the source through a Metal3 island to its Metal4 rail
-        box("Metal3", x + 0.05, y + ISLAND[0], x + UNIT_WIDTH - 0.05, y + ISLAND[1])
-        self.vias("Metal2", "Metal3", x + UNIT_WIDTH / 2, y + 0.45, SOURCE_VIA_COLUMNS, SOURCE_VIA_ROWS)
-        self.vias("Metal3", "Metal4", x + UNIT_WIDTH / 2, y + SOURCE_VIA_Y[device], SOURCE_VIA_COLUMNS, SOURCE_VIA_ROWS)
-
-    def rail_vias(self, x, y, rail):
-        rows = 2 if rail[1] - rail[0] >= 0.7 else 1
-        self.vias("Metal2", "Metal3", x, y + (rail[0] + rail[1]) / 2, 2, rows)
+        source_y = y + tracks["source"][1]
+        pad = SOURCE_VIA_ROWS * 0.41 + 0.09
+        box("Metal2", x + SOURCE_RISER[0], source_y, x + SOURCE_RISER[1], y + SOURCE_STRAP[1])
+        box("Metal2", x + SOURCE_PAD[0], source_y - pad / 2, x + SOURCE_PAD[1], source_y + pad / 2)
+        self.vias("Metal2", "Metal5", x + sum(SOURCE_PAD) / 2, source_y, SOURCE_VIA_COLUMNS, SOURCE_VIA_ROWS)
 
     def dummy(self, x, y, long_fingers):
         """A two-finger dummy with gate, drain and source on the ties above and below."""
@@ -150,48 +191,73 @@ class Array:
         rows = [row for row in range(ROWS) if plan.get((row, CENTRE_COLUMN)) == "MB"]
         for row in rows:
             y = row_y(row)
-            box("Metal2", drain_line[0], y + 1.2, x + 0.6, y + 1.9)
-            box("Metal2", x + UNIT_WIDTH - 0.1, y + 0.1, source_line[1], y + 0.8)
+            box("Metal2", drain_line[0], y + DRAIN_STRAP[0], x + 0.6, y + DRAIN_STRAP[1])
+            box("Metal2", x + UNIT_WIDTH - 0.1, y + SOURCE_STRAP[0], source_line[1], y + SOURCE_STRAP[1])
         bottom = row_y(rows[0])
-        box("Metal2", drain_line[0], bottom + 1.2, drain_line[1], self.top)
-        box("Metal2", source_line[0], bottom + 0.1, source_line[1], self.top)
+        box("Metal2", drain_line[0], bottom + DRAIN_STRAP[0], drain_line[1], self.top)
+        box("Metal2", source_line[0], bottom + SOURCE_STRAP[0], source_line[1], self.top)
         self.canvas.label("Metal2", sum(drain_line) / 2, self.top - 0.3, "bdrain")
         self.canvas.label("Metal2", sum(source_line) / 2, self.top - 0.3, "bsource")
 
-    def rails(self):
-        """Draw each row's rails and the trunks that gather them at the sides."""
+    def taps(self, plan, device, role, row):
+        """x of each tap on one row's track, over the units that use it."""
+        centre = {"gate": sum(GATE_RISER) / 2, "source": UNIT_WIDTH / 2}
+        if device == "M1":
+            centre["drain"] = sum(DRAIN_RISER) / 2
+        else:
+            centre["drain"] = UNIT_WIDTH / 2
+            centre["source"] = sum(SOURCE_PAD) / 2
+        users = (device, "MB") if (device, role) == ("MR", "gate") else (device,)
+        return sorted(column_x(column) + centre[role] for (line, column), owner in plan.items()
+                      if line == row and owner in users)
+
+    def source_trunk(self, device):
+        left = (self.centre - SOURCE_TRUNK[1], self.centre - SOURCE_TRUNK[0])
+        return left if device == "M1" else self.mirror(*left)
+
+    def rails(self, plan):
+        """Draw each row's tracks and the trunks that gather them."""
         box = self.canvas.box
-        source_trunk = (0.0, TRUNK_WIDTH)
-        gate_trunk = (LEFT - TRUNK_GAP + 0.05 - GATE_TRUNK_WIDTH, LEFT - TRUNK_GAP + 0.05)
-        drain_trunk = (gate_trunk[0] - 0.3 - DRAIN_TRUNK_WIDTH, gate_trunk[0] - 0.3)
-        far_edge = self.right - 0.05
+        reach = SOURCE_VIA_COLUMNS * 0.41 / 2 + 0.1
         for device in ("M1", "MR"):
             side = self.mirror if device == "MR" else (lambda x1, x2: (x1, x2))
-            trunk, gates, drains = side(*source_trunk), side(*gate_trunk), side(*drain_trunk)
-            drain_span = side(drain_trunk[0], far_edge)
-            gate_span = side(gate_trunk[0], far_edge)
-            source_span = side(0.0, far_edge)
+            gates, drains = side(*GATE_TRUNK), side(*DRAIN_TRUNK)
+            trunk = self.source_trunk(device)
+            tracks = TRACKS[device]
             for row in range(ROWS):
                 y = row_y(row)
-                box("Metal3", drain_span[0], y + DRAIN_BUS[device][0], drain_span[1], y + DRAIN_BUS[device][1])
-                box("Metal3", gate_span[0], y + GATE_BUS[device][0], gate_span[1], y + GATE_BUS[device][1])
-                box("Metal4", source_span[0], y + SOURCE_BUS[device][0], source_span[1], y + SOURCE_BUS[device][1])
-                for rail, lines in ((DRAIN_BUS[device], drains), (GATE_BUS[device], gates)):
-                    columns = int((lines[1] - lines[0] + 0.12) // 0.41)
-                    self.vias("Metal2", "Metal3", sum(lines) / 2, y + sum(rail) / 2, columns, 2 if rail[1] - rail[0] >= 0.7 else 1)
 
-            # join the rails at the side and bring the ports to the edges
+                # run the gate and drain tracks from the side trunk to the farthest tap
+                for role, lines in (("gate", gates), ("drain", drains)):
+                    layer, centre, width = tracks[role]
+                    taps = self.taps(plan, device, role, row)
+                    ends = (lines[0], taps[-1] + 0.35) if device == "M1" else (taps[0] - 0.35, lines[1])
+                    box(layer, ends[0], y + centre - width / 2, ends[1], y + centre + width / 2)
+
+                # run the source track across the row and drop it onto the trunk
+                layer, centre, width = tracks["source"]
+                taps = self.taps(plan, device, "source", row)
+                box(layer, min(taps[0] - reach, trunk[0]), y + centre - width / 2, max(taps[-1] + reach, trunk[1]),
+                    y + centre + width / 2)
+                box(layer, trunk[0], y + centre - SOURCE_PAD_HEIGHT / 2, trunk[1], y + centre + SOURCE_PAD_HEIGHT / 2)
+                self.top_vias(sum(trunk) / 2, y + centre)
+
+            # bring the ports out, gates and drains at the top and sources at the bottom
             gate_port, drain_port, source_port = PORTS[device]
-            box("Metal2", gates[0], row_y(0) + GATE_BUS[device][0], gates[1], self.top)
-            box("Metal2", drains[0], row_y(0) + DRAIN_BUS[device][0], drains[1], self.top)
-            self.canvas.label("Metal2", sum(gates) / 2, self.top - 0.3, gate_port)
-            self.canvas.label("Metal2", sum(drains) / 2, self.top - 0.3, drain_port)
-            trunk_top = row_y(ROWS - 1) + SOURCE_BUS["MR"][1]
-            box("Metal4", trunk[0], 0.0, trunk[1], trunk_top)
-            box("Metal5", trunk[0], 0.0, trunk[1], trunk_top)
-            self.vias("Metal4", "Metal5", sum(trunk) / 2, trunk_top / 2, int((TRUNK_WIDTH + 0.12) // 0.41),
-                      int((trunk_top + 0.2) // 0.41) - 1)
-            self.canvas.label("Metal4", sum(trunk) / 2, 0.3, source_port)
+            gate_layer, drain_layer = tracks["gate"][0], tracks["drain"][0]
+            box(gate_layer, gates[0], row_y(0) + tracks["gate"][1] - tracks["gate"][2] / 2, gates[1], self.top)
+            box(drain_layer, drains[0], row_y(0) + tracks["drain"][1] - tracks["drain"][2] / 2, drains[1], self.top)
+            self.canvas.label(gate_layer, sum(gates) / 2, self.top - 0.3, gate_port)
+            self.canvas.label(drain_layer, sum(drains) / 2, self.top - 0.3, drain_port)
+            trunk_top = row_y(ROWS - 1) + tracks["source"][1] + SOURCE_PAD_HEIGHT / 2
+            box("TopMetal1", trunk[0], 0.0, trunk[1], trunk_top)
+            self.canvas.label("TopMetal1", sum(trunk) / 2, 0.5, source_port)
+
+    def top_vias(self, x, y):
+        cell = self.canvas.pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
+                                 vt1_columns=TOP_VIA_COLUMNS, vt1_rows=TOP_VIA_ROWS, vt2_columns=1, vt2_rows=1)
+        centre = cell.dbbox().center()
+        self.canvas.place(cell, round(x - centre.x, 3), round(y - centre.y, 3))
 
     def ties(self):
         """Run a substrate tie strip between every two rows and join the strips at both ends."""
@@ -219,7 +285,7 @@ class Array:
                     self.dummy(column_x(column), y, True)
 
         self.mb_exits(plan)
-        self.rails()
+        self.rails(plan)
         self.ties()
         return plan
 
@@ -241,34 +307,49 @@ def centroids(plan):
 
 
 def source_ohm(plan, device, width):
-    """Source path of one device: every unit's branch to its trunk in parallel, then the trunk to the pin."""
-    trunk_edge = TRUNK_WIDTH if device == "M1" else width - TRUNK_WIDTH
-    bus = SOURCE_BUS[device]
-    conductance = 0.0
-    per_row = [0] * ROWS
-    for (row, column), owner in plan.items():
-        if owner != device:
-            continue
-        per_row[row] += 1
-        vias = SOURCE_VIA_COLUMNS * SOURCE_VIA_ROWS
-        branch = vias_ohm("Via1", SOURCE_VIA1) + vias_ohm("Via2", vias) + vias_ohm("Via3", vias)
-        branch += strap_ohm("Metal3", SOURCE_VIA_Y[device] - 0.45, UNIT_WIDTH - 0.1)
-        branch += strap_ohm("Metal4", abs(column_x(column) + UNIT_WIDTH / 2 - trunk_edge), bus[1] - bus[0])
-        conductance += 1 / branch
-    branches = 1 / conductance
+    """Mean rise of the units' sources over the pin, split into the unit branches, the row tracks and the trunk.
 
-    # Weight each trunk segment by the square of its share of the current, which gives the mean rise of the
-    # units' sources over the pin.
-    trunk = 0.0
+    Every piece of the tree counts with the square of the share of the current that it carries, which gives
+    the mean over the units of each one's own drop."""
+    tracks = TRACKS[device]
+    centre = width / 2
+    trunk = (centre - SOURCE_TRUNK[1], centre - SOURCE_TRUNK[0])
+    if device == "MR":
+        trunk = (width - trunk[1], width - trunk[0])
+    tap = UNIT_WIDTH / 2 if device == "M1" else sum(SOURCE_PAD) / 2
+    rows = {}
+    for (row, column), owner in plan.items():
+        if owner == device:
+            rows.setdefault(row, []).append(column_x(column) + tap)
+    units = sum(len(taps) for taps in rows.values())
+
+    # unit branches in parallel, with MR's riser down to its track
+    vias = SOURCE_VIA_COLUMNS * SOURCE_VIA_ROWS
+    branch = vias_ohm("Via1", SOURCE_VIA1) + sum(vias_ohm(via, vias) for via in ("Via2", "Via3", "Via4"))
+    if device == "MR":
+        branch += strap_ohm("Metal2", sum(SOURCE_STRAP) / 2 - tracks["source"][1], SOURCE_RISER[1] - SOURCE_RISER[0])
+    branches = branch / units
+
+    # tracks from the trunk's edges out to each side, then the vias up to the trunk
+    layer, _, track_width = tracks["source"]
+    rails = 0.0
+    for taps in rows.values():
+        for distances in ([trunk[0] - x for x in taps if x < trunk[0]], [x - trunk[1] for x in taps if x > trunk[1]]):
+            reached = 0.0
+            for index, distance in enumerate(sorted(distances)):
+                rails += strap_ohm(layer, distance - reached, track_width) * ((len(distances) - index) / units) ** 2
+                reached = distance
+        rails += vias_ohm("TopVia1", TOP_VIA_COLUMNS * TOP_VIA_ROWS) * (len(taps) / units) ** 2
+
+    # trunk from each row's track down to the pin at the bottom edge
+    trunk_ohm = 0.0
     below = 0.0
-    units = sum(per_row)
-    for row in range(ROWS):
-        tap = row_y(row) + sum(bus) / 2
-        share = sum(per_row[row:]) / units
-        segment = 1 / (1 / strap_ohm("Metal4", tap - below, TRUNK_WIDTH) + 1 / strap_ohm("Metal5", tap - below, TRUNK_WIDTH))
-        trunk += segment * share ** 2
-        below = tap
-    return branches, trunk
+    for row in sorted(rows):
+        height = row_y(row) + tracks["source"][1]
+        share = sum(len(rows[line]) for line in rows if line >= row) / units
+        trunk_ohm += strap_ohm("TopMetal1", height - below, trunk[1] - trunk[0]) * share ** 2
+        below = height
+    return branches, rails, trunk_ohm
 
 
 def fail(message):
@@ -297,9 +378,10 @@ def draw():
     # check the source paths
     totals = {}
     for device in ("M1", "MR"):
-        branches, trunk = source_ohm(plan, device, array.width)
-        totals[device] = branches + trunk
-        print(f"layout: {device} source path {totals[device]:.3f} ohm (units {branches:.3f}, trunk {trunk:.3f})", flush=True)
+        branches, rails, trunk = source_ohm(plan, device, array.width)
+        totals[device] = branches + rails + trunk
+        print(f"layout: {device} source path {totals[device]:.3f} ohm (units {branches:.3f}, tracks {rails:.3f}, "
+              f"trunk {trunk:.3f})", flush=True)
     difference = totals["M1"] - totals["MR"]
     print(f"layout: source path difference {difference:+.3f} ohm", flush=True)
     if abs(difference) > 0.3:

@@ -59,8 +59,11 @@ class Canvas:
         """A via stack from the kit's own PCell, filling the box as far as the rules allow."""
         columns = max(1, int((x2 - x1 - 0.1) // 0.41))
         rows = max(1, int((y2 - y1 - 0.1) // 0.41))
+        # the top vias have their own, wider pitch
+        top_columns = max(1, int((x2 - x1 - 0.2) // 0.84))
+        top_rows = max(1, int((y2 - y1 - 0.2) // 0.84))
         cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows,
-                          vt1_columns=columns, vt1_rows=rows, vt2_columns=columns, vt2_rows=rows)
+                          vt1_columns=top_columns, vt1_rows=top_rows, vt2_columns=top_columns, vt2_rows=top_rows)
         box = cell.dbbox()
         self.place(cell, (x1 + x2) / 2 - box.center().x, (y1 + y2) / 2 - box.center().y)
         return columns * rows
