@@ -37,6 +37,17 @@ xmc27 a vcas drain vss sg13_lv_nmos w=20u l=0.25u ng=10
 xmc28 a vcas drain vss sg13_lv_nmos w=20u l=0.25u ng=10
 
 * source degeneration
-xrs source vss vss rsil w=23.3u l=1.2u   ; 0.75 ohm typical, the DC resistance of Ls at 1.3 nH
+* Ten units in parallel give 0.747 ohm at tt, the DC resistance of Ls. They are rppd, with a low
+* temperature coefficient, because the model of Ls keeps that resistance fixed over temperature.
+xrs1 source vss vss rppd w=26.8u l=0.5u b=0
+xrs2 source vss vss rppd w=26.8u l=0.5u b=0
+xrs3 source vss vss rppd w=26.8u l=0.5u b=0
+xrs4 source vss vss rppd w=26.8u l=0.5u b=0
+xrs5 source vss vss rppd w=26.8u l=0.5u b=0
+xrs6 source vss vss rppd w=26.8u l=0.5u b=0
+xrs7 source vss vss rppd w=26.8u l=0.5u b=0
+xrs8 source vss vss rppd w=26.8u l=0.5u b=0
+xrs9 source vss vss rppd w=26.8u l=0.5u b=0
+xrs10 source vss vss rppd w=26.8u l=0.5u b=0
 
 .ends
