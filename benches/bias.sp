@@ -7,7 +7,7 @@ vcal vdd_cal 0 {vdd}
 iiref 0 iref 10u
 rirefsource iref 0 10meg
 
-* code 16, Cex code 4, clock held high so the comparator rests in reset
+* code 16, Cex code 2, clock held high so the comparator rests in reset
 vhigh high 0 {vdd}
 vsense sense_source 0 0
 rsense sense_source sense_en 1k
@@ -17,8 +17,8 @@ rcode2 code2 0 1k
 rcode3 code3 0 1k
 rcode4 high code4 1k
 rcex0 cex0 0 1k
-rcex1 cex1 0 1k
-rcex2 high cex2 1k
+rcex1 high cex1 1k
+rcex2 cex2 0 1k
 rclk high clk 1k
 
 * RF ports at 50 ohm
@@ -26,24 +26,10 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * the analog top, with Tian's probe in the wire from MB's drain to the mirror's cascode
-xcblk rfin g1 cap_cmim w=81.6u l=81.6u
-xlg g1 g ind_q10 l=22.2n
-xarray g x s bias rdrain rsource probe bsource 0 lna_input_array
-xcore g s d x vdd_rf cex0 cex1 cex2 0 lna_core
-xls s 0 ind_q10 l=1.3n
-xld vdd_rf d ind_q10 l=38n
-xmatch d rfout 0 lna_output_match
-xmirror ibias bias g bdrain bsource vdd 0 lna_bias_mirror
-xdac iref code0 code1 code2 code3 code4 sense_en ibias b vdd 0 lna_dac
-xreplica rdrain rsource a vdd_cal 0 lna_replica
-xpair vdd_cal sense_en a b 0 lna_rppd_pair
-xcomparator b a clk sense_en cmp vdd_cal 0 lna_comparator
-xwbias bias 0 cparasitic c=60f
-xwibias ibias 0 cparasitic c=20f
-xwa a 0 cparasitic c=40f
-xwb b 0 cparasitic c=40f
-xwcmp cmp 0 cparasitic c=15f
-xwg1 g1 0 cparasitic c=30f
+xdut rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal 0 probe bdrain lna_open
+.include $ROOT/spice/lna.sp
+vprobe probe bdrain dc 0 ac 0
+iprobe 0 probe dc 0 ac 0
 
 * held DAC reference
 * The hold node floats while sense_en is high, so an operating point alone lets it drift to its leakage
@@ -51,10 +37,7 @@ xwg1 g1 0 cparasitic c=30f
 * capacitor during a trial. It starts at 1 Tohm so that it does not load iref while the reference tracks.
 * The hold node is outside the mirror's loop.
 vholdset holdset 0 0
-rholdset holdset xdac.hold 1e12
-
-vprobe probe bdrain dc 0 ac 0
-iprobe 0 probe dc 0 ac 0
+rholdset holdset xdut.xdac.hold 1e12
 
 .control
 set num_threads=1
@@ -64,7 +47,7 @@ op
 let core_off = -i(vrf) * 1e6
 set core_off_ua = $&core_off
 let supply = v(vdd)
-let held = v(xdac.hold)
+let held = v(xdut.xdac.hold)
 set supply_v = $&supply
 set held_v = $&held
 

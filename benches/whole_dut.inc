@@ -10,10 +10,10 @@ rirefsource iref 0 10meg
 rclock clock_source clk 50
 renable enable_source en 50
 
-* Cex code 4, static through 1 kohm
+* Cex code 2, static through 1 kohm
 vcex0 cex0_source 0 0
-vcex1 cex1_source 0 0
-vcex2 cex2_source 0 {vdd}
+vcex1 cex1_source 0 {vdd}
+vcex2 cex2_source 0 0
 rcex0 cex0_source cex0 1k
 rcex1 cex1_source cex1 1k
 rcex2 cex2_source cex2 1k

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 5
-CEX_CODE = 4
+CEX_CODE = 2
 BAND_HZ = (902e6, 928e6)
 F0_HZ = 915e6
 BOLTZMANN = 1.380649e-23
@@ -141,7 +141,7 @@ def settle(env, name, code, sense_on):
     start = SETTLE_S - AVERAGE_S
     # M1 carries the whole vdd_rf current. The replica's current is the vdd_cal current less the reference
     # sink, read at the sink's switch in the DAC, because a drawn cell's devices are renumbered by extraction.
-    sink = "@n.xdut.xdac.xnsd.nsg13_lv_nmos[ids]"
+    sink = "@n.xdut.xopen.xdac.xnsd.nsg13_lv_nmos[ids]"
     control = [
         "set filetype=ascii",
         f"save all {sink}",
@@ -149,9 +149,9 @@ def settle(env, name, code, sense_on):
         "let rf_current = -i(vrf)",
         "let cal_current = -i(vcal)",
         "let analog_current = -i(vana)",
-        "let balance = v(xdut.b) - v(xdut.a)",
+        "let balance = v(xdut.xopen.b) - v(xdut.xopen.a)",
         f"let replica_current = cal_current - {sink}",
-        "let drain_difference = v(xdut.x) - v(xdut.rdrain)",
+        "let drain_difference = v(xdut.xopen.x) - v(xdut.xopen.rdrain)",
         f"meas tran core_a avg rf_current from={start} to={SETTLE_S}",
         f"meas tran core_early_a avg rf_current from={start - AVERAGE_S} to={start}",
         f"meas tran cal_a avg cal_current from={start} to={SETTLE_S}",

@@ -53,7 +53,7 @@ def target_steps(arguments):
     for fifth in range(6):
         extra_ua = sink_ua * 0.023 * fifth / 5
         figures = run_variant(folder, f"target_{fifth}", [
-            ("rirefsource iref 0 10meg", f"rirefsource iref 0 10meg\niextra xdut.b 0 {extra_ua:.4f}u"),
+            ("rirefsource iref 0 10meg", f"rirefsource iref 0 10meg\niextra xdut.xopen.b 0 {extra_ua:.4f}u"),
         ])
         target_ua = 600.0 * (1 + extra_ua / sink_ua)
         residue = figures["core_ua"] / target_ua - 1

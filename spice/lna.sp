@@ -1,21 +1,23 @@
 * Emmol LNA top
-.subckt lna rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss
+
+* The bias loop's wire from MB's drain to the mirror is left open here, so that a bench can break the loop.
+.subckt lna_open rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss bdrain_array bdrain_mirror
 
 * input DC block and gate inductor
 * 10 pF is -17 ohm at 915 MHz, absorbed into Lg
 xcblk rfin g1 cap_cmim w=81.6u l=81.6u
-xlg g1 g ind_q10 l=22.2n
+xlg g1 g ind_q10 l=20n
 
 * matched input array, RF core and its lumped inductors
 * Ls of 1.3 nH sets part of Re(Zin), the rest of 50 ohm is Lg's loss and M1's own gate resistance
-xarray g x s bias rdrain rsource bdrain bsource vss lna_input_array
+xarray g x s bias rdrain rsource bdrain_array bsource vss lna_input_array
 xcore g s d x vdd_rf cex0 cex1 cex2 vss lna_core
 xls s vss ind_q10 l=1.3n
 xld vdd_rf d ind_q10 l=38n
 xmatch d rfout vss lna_output_match
 
 * bias and trim path
-xmirror ibias bias g bdrain bsource vdd vss lna_bias_mirror
+xmirror ibias bias g bdrain_mirror bsource vdd vss lna_bias_mirror
 xdac iref code0 code1 code2 code3 code4 sense_en ibias b vdd vss lna_dac
 xreplica rdrain rsource a vdd_cal vss lna_replica
 xpair vdd_cal sense_en a b vss lna_rppd_pair
@@ -28,4 +30,9 @@ xwa a vss cparasitic c=40f
 xwb b vss cparasitic c=40f
 xwcmp cmp vss cparasitic c=15f
 xwg1 g1 vss cparasitic c=30f
+.ends lna_open
+
+* the closed loop
+.subckt lna rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss
+xopen rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss bdrain bdrain lna_open
 .ends lna
