@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each design failure met while building Emmol is kept here with its cause and its fix. Figures name the
-bench and corner that showed them. Every netlist so far is the schematic.
+bench, the corner and the netlist that showed them. Up to the section on the matched array every figure is
+from the schematic. From there on, the five drawn cells run from their extracted layouts (capacitance only)
+and the DAC, comparator and output match from their schematics.
 
 RF core sizing
 --------------
@@ -94,3 +96,77 @@ The whole bench first carried an unconnected pulse source whose edges were meant
 of the sine's period, from the tone's start, and keeps coarse steps before it. The pulse was removed, and
 the bench prints the mean step during the tone (tone_step_ps). A second sine into its own RC, apart from the
 circuit, does shorten the step, and at 9.5 ps the gain at tt reads 0.09 dB higher (make tone-steps).
+
+Replica source resistor
+-----------------------
+
+The replica's source resistor stands in for the DC resistance of Ls, which the lumped inductor model holds
+at 0.747 ohm at every corner. An rsil resistor of that value moves from 0.595 ohm at ff_cold to 0.941 ohm
+at ss_hot, because of its 3100 ppm/K coefficient. That alone put M1 0.25% above or below the replica at the
+hot and cold corners (replica bench, schematic: -0.55% at ff_cold). With an ideal 0.747 ohm in its place the
+spread shrank to +0.20 and -0.30%, which showed the cause. The resistor is now ten rppd units of 26.8 um by
+0.5 um in parallel (170 ppm/K, 0.706 to 0.786 ohm across tt, ss_hot and ff_cold). The replica bench gives
+-0.10, +0.25, -0.14 and -0.37% at tt, ss_hot, ss_cold and ff_cold with the drawn cells extracted. Note that a
+real spiral's resistance rises with temperature like any metal, so on silicon the rsil would have tracked
+Ls better. The choice follows the inductor model that the specification fixes. Ten units in one column
+could not be wired below 50 mohm, so they stand in two columns of five with interdigitated Metal2 fingers
+(41.5 mohm of wiring in series, printed by the layout script).
+
+Bias loop operating point with the sense path on
+------------------------------------------------
+
+The first bias bench gave a DC loop gain of -7 dB with the sense path on at tt. The DAC's step reference is
+held on a 2 pF capacitor while sense_en is high, and an operating point has no memory of the sampled value,
+so the hold node drifted to its leakage balance (0.18 V against 0.53 V) and the bias current collapsed. The
+bench now feeds the hold node through 1 Mohm from a source set to the voltage found with the sense path off.
+A 1 Gohm feed was too weak against about 45 pA of leakage. The hold node lies outside the mirror's loop, so
+the feed does not touch the loop gain.
+
+Matched array wiring
+--------------------
+
+The first drawing of the input array ran M1's and MR's source rails on 3 um Metal4 over their Metal3 gate
+rails, with 6 um Metal4 and Metal5 trunks. Extraction gave 270 fF of wiring on g, 450 fF on s and 330 fF on
+x, where the schematic had estimated 25 to 55 fF. With that array the rf bench at tt read S11 -8.6 dB, S21
+9.5 dB and NF 3.14 dB (all five cells extracted, Lg 22.2 nH, Cex code 4). The array was redrawn with one
+narrow track per net in each row, no metal of one net above or below another net's track, and TopMetal1
+source trunks. The wiring fell to 118 fF on g, 180 fF on s and 162 fF on x. Most of what remains is inside
+the PCell: one unit extracted alone carries about 2 fF between its source and drain stripes and 2 fF on its
+gate bar, 66 to 106 fF over 32 units. The first redraw failed Metal3 minimum area (M3.d) at 64 small pads in
+the drain via stacks, which now get 0.8 um by 0.3 um pads.
+
+Retune after extraction
+-----------------------
+
+Even with the rewired array, the extra capacitance on g moved the input resonance down. At tt the rf bench
+read S11 -10.4 dB at 928 MHz, S21 10.4 dB and NF 2.91 dB. A sweep of the S-parameter and noise decks of that
+run over Lg, the Cex code, Ls and the drain shunt capacitor chose Lg of 20 nH (from 22.2 nH) and Cex code 2
+(from 4). Ls stays at 1.3 nH, so the replica's resistor still matches it, and the drain shunt capacitor
+stays, because smaller values lost S21 faster than they gained match. The rf bench then gives NF 2.78 dB,
+S21 10.86 dB and S11 -13.10 dB at tt and 3.35 dB, 9.29 dB and -13.57 dB at ss_hot.
+
+Layout checks
+-------------
+
+- The bias mirror's rsil, 1.456 um wide, was off the kit's 5 nm grid and failed DRC. It is drawn 1.455 um
+  wide, which LVS takes as equal.
+- The 21 um wide header of the resistor pair lay more than 20 um from its single NWell tie (LU.a). A second
+  ntap1 on its other side fixed it.
+- In the resistor pair, 0.3 um rails moved R_b/R_a by -0.13 to -0.2%, which capacitance-only extraction
+  cannot show. The rails are now 1.5 um wide with the header feeding the row's centre, and the layout script
+  computes the wiring's share of the ratio (+0.028%) and fails beyond 0.05%.
+- MB's source path through one via was 9 ohm against its 12 ohm source resistor, so MB's source and vss are
+  labelled on the resistor's own terminals.
+- In the core, 0.8 um drain and source straps gave 64 fF between d and x. Straps of 0.5 um brought it to
+  about 50 fF. The rest is the coupling between a unit's own fingers.
+- KLayout exits 0 when a script raises SystemExit with a message, so a failed centroid or source-path check
+  printed its message and passed. The layout scripts now print the message and raise SystemExit(1).
+- The array's dummies have two fingers rather than ten. Magic extracts one device per finger, and 38 full
+  dummies would have added 380 devices to every whole-circuit run. The end dummies keep the unit's finger
+  pitch, and the dummy rows keep the unit's 5.4 um by 2 um island.
+
+Bench drive of the drawn core
+-----------------------------
+
+The core's own bench first held x at 0.5 V with a voltage source, which drove 7.5 to 31 mA through M2. A
+600 uA current source into x now sets the cascode's current, as M1 does in the circuit.

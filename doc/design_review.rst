@@ -6,6 +6,9 @@ requirements and the plan. Each finding below is a failing case that they worked
 plan was then fixed, and no requirement was eased. The last column names the test or run that now covers
 the case, and says where none has been run yet.
 
+Findings 13 to 17 come from a second reading, of the plan as revised for the drawn core, the bias loop and
+the planted faults, worked by hand in the same way.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -22,26 +25,26 @@ the case, and says where none has been run yet.
      - high
      - K = 1. M1 and MR are each 32 repeated instances of one unit finger, drawn as separate PCells.
        R_b = 6 R_a keeps the sense current near 700 uA. Long-L comparator pair and reference mirror.
-     - replica_mismatch row in CI (replica bench, 100 fixed-seed samples at tt, schematic): sigma of I(M1)/I(MR) - 1 is 1.81%. The locked 20-sample core_current_mismatch row (trim bench, tt, schematic): 577.9 to 620.7 uA.
+     - replica_mismatch row in CI, now on the array bench (the input array alone, 100 fixed-seed samples at tt): sigma of I(M1)/I(MR) - 1 is 1.46% on the extracted array and 1.61% on its schematic. The locked 20-sample core_current_mismatch row (trim bench, tt): 584.4 to 619.3 uA with the drawn cells extracted, 576.8 to 618.9 uA on the schematic.
    * - 2
      - rfout had a DC path to vdd_rf through Ld and the series match inductor: about 14 mA into a 50 ohm
        load, and about 17 mW at tt, while the S-parameter rows still looked right.
      - high
      - A series cap_cmim DC block at rfout, absorbed into the match.
-     - rf bench at every corner prints the settled vdd_rf current, M1's summed drain current and V(rfout): 606.88 uA, 606.88 uA and 0.0 mV at tt (schematic). trim.core_ua at every corner is 591.6 to 603.7 uA.
+     - rf bench at every corner prints the settled vdd_rf current and V(rfout): 606.88 uA and 0.0 mV at tt (schematic, where M1's summed drain current read the same 606.88 uA). trim.core_ua at every corner is 591.6 to 603.7 uA (drawn cells extracted).
    * - 3
      - Ct near 1 pF is no PCSNIM point at Cgs = 0.2 pF: Re(Zopt) is about 15 ohm, and moving Ct to
        0.52 pF needs 58 nH of Lg + Ls whose loss alone costs F - 1 = 0.67.
      - medium
      - Ct is set from Re(Zopt) = 50 ohm less Lg's loss at the chosen Cgs.
-     - noisefit bench at tt (schematic): Zopt = 80.5 + j7.9 ohm, NFmin 2.50 dB, NF at 50 ohm 0.15 dB above it, so the stretch row is met. Re(Zopt) stays outside 50 +- 10 ohm, because pulling it there costs about 1.5 dB of S21 (design notes, Noise match). rf.nf_db at ss_hot is 3.16 dB (schematic).
+     - noisefit bench at tt (drawn cells extracted): Zopt = 70.4 + j11.3 ohm, NFmin 2.68 dB, NF at 50 ohm 0.10 dB above it, so the stretch row is met (schematic before the retune: 80.5 + j7.9 ohm, 0.15 dB). Re(Zopt) stays outside 50 +- 10 ohm, because pulling it there costs about 1.5 dB of S21 (design notes, Noise match). rf.nf_db at ss_hot is 3.35 dB extracted (3.16 dB on the schematic).
    * - 4
      - The replica missed M1's source drop (1.1 mV across Ls's series resistance, 1.8% of current) and
        the 0.3 V drain-voltage difference behind a cascode gain of 10 (3 to 6% at ss_cold).
      - medium
      - A source resistor in MR matched to Ls's DC resistance. M2 and MRC long enough for a cascode gain of
        30 or more. The systematic residue is budgeted at 0.5%.
-     - replica_systematic row at every corner (replica bench, schematic): -0.10, +0.46, -0.34 and -0.55% at tt, ss_hot, ss_cold and ff_cold, drains within 3.2 mV. ff_cold stands in signoff/pending. The rf bench prints replica_error_pct and drain_difference_mv at the trimmed code (-0.06% and -0.5 mV at tt).
+     - replica_systematic row at every corner (replica bench, drawn cells extracted): -0.10, +0.25, -0.14 and -0.37% at tt, ss_hot, ss_cold and ff_cold, drains within 3.3 mV. The first design (rsil source resistor, schematic) gave -0.55% at ff_cold; its temperature coefficient was the cause, and the resistor is now rppd (design notes, Replica source resistor). At the ss, 85 C, bcs crossing the row reads -0.508% and is listed in signoff/pending. The rf bench prints replica_error_pct and drain_difference_mv at the trimmed code.
    * - 5
      - A plain search ends 0 to 1 step below the target, and M1's gate settles through Rfeed into Ct and
        Cblk with an unbudgeted pole.
@@ -53,20 +56,20 @@ the case, and says where none has been run yet.
        code reached a rail in about 2% of 20-sample runs before corner drift.
      - medium
      - DAC range at least +-35% in steps of at most 2.3%, with MB's VDS following M1's.
-     - trim bench at every corner and over 20 seeds prints the trimmed code: 16 or 17 at the corners and 13 to 21 over the samples, none at 0 or 31 (schematic). The DAC spans 0.65 to 1.36 of 600 uA in steps of 2.27 to 2.34%. No 100-seed run of the trimmed code has been made.
+     - trim bench at every corner prints the trimmed code: 16 or 17 (drawn cells extracted). make trim-codes (trim bench, 100 fixed-seed samples at tt, schematic with the rppd replica resistor, outside CI) gives codes 11 to 22, none at 0 or 31, and core currents from 571.0 to 641.8 uA. The DAC spans 0.65 to 1.36 of 600 uA in steps of 2.27 to 2.34%.
    * - 7
      - One transient carrying both the trim and the tone needs about 420,000 steps at ngspice's 25 ps
        limit, so 24 runs would take about 32 minutes on 8 cores.
      - medium
      - The trim bench carries the calibration rows and the samples. The whole bench adds the tone at the
        four corners only.
-     - CI prints the spec check's wall time (333 s for all benches on 8 cores); per-bench times are not printed. Before the tone the steps stay coarse, and while it runs ngspice holds them near 19 ps. make tone-steps (whole bench at tt, schematic, outside CI) halves the step to 9.5 ps while the tone runs: the gain moves from 11.34 to 11.43 dB, 0.09 dB, just inside the 0.1 dB that the plan allows, so the bench reads about 0.1 dB low.
+     - With the drawn cells extracted, make test takes 24.7 minutes on 8 cores (spec check 1275 s); per-bench times are not printed. Before the tone the steps stay coarse, and while it runs ngspice holds them near 19 ps. make tone-steps (whole bench at tt, schematic, outside CI) halves the step to 9.5 ps while the tone runs: the gain moves from 11.34 to 11.43 dB, 0.09 dB, just inside the 0.1 dB that the plan allows, so the bench reads about 0.1 dB low.
    * - 8
      - At ss_hot gm falls about 14% and cap_cmim rises 10% with the Cex code held, losing 2.4 to 2.7 dB of
        S21 and leaving 0.3 to 0.6 dB for extraction.
      - medium
      - S21 designed for 12.5 dB at tt and 9.5 dB at ss_hot, the output match sized with cap at wcs.
-     - rf.s21_db at ss_hot is 10.26 dB on the schematic. The extracted figure waits for the drawn cells.
+     - rf.s21_db at ss_hot is 9.29 dB with the drawn cells extracted (10.26 dB on the schematic before the retune), above the 8.5 dB that the plan keeps for extraction.
    * - 9
      - About 4 fC of comparator kickback into unequal input nodes leaves about 10 mV between them at a
        0.5 ns decision, 3% of a 0.3 V drop.
@@ -86,11 +89,120 @@ the case, and says where none has been run yet.
      - high
      - Each drawn cell gets a configuration of kind analog with DRC, LVS and extraction, and the rf and
        model benches run with the extracted netlists at every corner.
-     - Not built yet. The drawn cells and the extracted runs stand in signoff/pending.
+     - The five drawn cells each have a configuration of kind analog (DRC, LVS and one bench of the cell alone, all SIGNOFF PASS), and emmol.toml simulates their extracted layouts in every bench at every corner. The DAC, comparator and output match are not drawn and stay schematic.
    * - 12
      - M1, MR and MB in separate cells cannot share a centroid. A 2 mV gradient between M1 and MR moves the
        trimmed core current by about 4%, and no extraction, LVS or random mismatch run shows it.
      - medium
      - Draw M1, MR and MB as one common-centroid array of unit fingers in one cell, and check the
        centroids in the layout script.
-     - Not built yet. The layout item in signoff/pending carries this rule.
+     - layout/array.py prints the three centroids, (40.600, 26.750) um for M1, MR and MB, and fails beyond a tenth of a unit pitch.
+   * - 13
+     - A circuit fault planted in a drawn cell's SPICE is never simulated, because the cell runs from its
+       layout. A resistor pair patched to three units still trims near 600 uA.
+     - high
+     - Circuit faults patch blocks that stay schematic. The reference sink in the DAC built from 40 of its
+       50 units must fail core_current. Lg at 12.2 nH in lna.sp comes with the model.
+     - dac_sink_40 fault, run against a copy at every corner before it was committed: trim.core_ua 474.7,
+       479.7, 476.7 and 482.1 uA at tt, ss_hot, ss_cold and ff_cold (schematic), caught by the faults check
+       in CI. The Lg fault is not written yet and is listed in signoff/pending.
+   * - 14
+     - Capacitance-only extraction shorts every wire, so it cannot see a difference between M1's and MR's
+       source wiring, about 1% of current per ohm.
+     - high
+     - M1's and MR's source exits are mirror images with equal via counts, and the layout script computes
+       each source path from squares and vias and fails beyond 0.3 ohm of difference.
+     - layout/array.py in every make layout: M1 0.358 ohm, MR 0.349 ohm, difference +0.009 ohm.
+   * - 15
+     - Magic extracts a device for every finger, so the drawn cells make every whole-circuit run several
+       times slower.
+     - medium
+     - Device count and run time measured before the benches were wired to the drawn cells, dummies with two
+       fingers, and the 100-sample replica row on a bench of the array alone.
+     - Extracted devices: array 736 (660 active and 76 dummy fingers), core 176, replica 300, bias mirror 36,
+       resistor pair 45. At tt one rf run took 3 min 55 s and one trim run 2 min 19 s with all five extracted,
+       against 42 s and about 30 s on the schematic. make test takes 24.7 minutes on 8 cores, so the cells are
+       signed off on Magic's extraction, not on the project's own netlist.
+   * - 16
+     - An overshoot row for one DAC step would measure switch charge, not loop damping.
+     - medium
+     - The bias loop's phase margin, broken at MB's drain with Tian's probe, sense path on and off.
+     - bias_loop_stability row at every corner (bias bench, drawn cells extracted): 91.0, 93.9, 85.1 and
+       89.4 degrees at tt, ss_hot, ss_cold and ff_cold, unity gain between 13.7 and 22.9 MHz.
+   * - 17
+     - A Cex switch tied off cannot fail any row.
+     - medium
+     - The fault that must move a figure of the model is Lg at 12.2 nH in lna.sp.
+     - Not written yet. It comes with the model and stands in signoff/pending.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the corners that cross the specification's ranges
+(make crossings, drawn cells extracted, Lg 20 nH, Cex code 2). The crossing corners are ss_cold, ff_hot_low
+(ff, 1.14 V, 85 C, bcs passives), ss_hot_bcs (ss, 1.14 V, 85 C, bcs passives) and ff_cold_wcs (ff, 1.26 V,
+-20 C, wcs passives).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - rf.nf_db
+     - 2.42
+     - 3.31
+     - 3.28
+     - 2.41
+   * - rf.s21_db
+     - 11.31
+     - 9.42
+     - 9.77
+     - 11.00
+   * - rf.s11_db
+     - -12.63
+     - -12.37
+     - -12.64
+     - -12.50
+   * - rf.mu_min
+     - 1.0004
+     - 1.0004
+     - 1.0004
+     - 1.0004
+   * - bias.phase_margin_deg
+     - 85.1
+     - 111.4
+     - 98.2
+     - 86.5
+   * - trim.core_ua
+     - 591.6
+     - 606.9
+     - 595.2
+     - 604.4
+   * - trim.sense_ua
+     - 0.008
+     - 0.431
+     - 0.024
+     - 0.247
+   * - trim.power_mw
+     - 0.736
+     - 0.755
+     - 0.740
+     - 0.831
+   * - replica.ratio_pct
+     - -0.14
+     - +0.05
+     - -0.51
+     - +0.25
+   * - comparator.trip_error_pct
+     - -0.07
+     - -0.12
+     - -0.12
+     - -0.12
+
+Every block works at every crossing and every row holds, except replica_systematic at ss_hot_bcs (-0.508%
+against +-0.5%), which is listed in signoff/pending. The same run on the schematic before the drawn cells and
+the retune gave -0.508% there as well, and met every other row.
+

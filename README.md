@@ -30,25 +30,41 @@ replica, the reference sink and the comparator are off.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the bench named, with the trimmed
-code found by that bench. At tt the rf bench, which decides from the static balance, settles on code 17,
-while the trim bench, whose comparator trips 0.14% early, settles on code 16. Lg, Ls, Ld and the match inductor are lumped models with a Q of 10 at 915 MHz.
+The input array, the core, the replica, the bias mirror and the resistor pair are drawn (layout/), and every
+bench simulates them from their extracted layouts (capacitance only). The DAC, the comparator and the output
+match are not drawn and run from their schematics, and Lg, Ls, Ld and the match inductor are lumped models
+with a Q of 10 at 915 MHz. signoff prints these rows as met on the schematic, because some of the blocks in
+each run are schematics. The figures below are from `signoff run signoff/emmol.toml`, with the trimmed code
+found by each bench (code 16 or 17 at every corner).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| NF at 915 MHz, 290 K source | at most 4.0 dB | 2.65 | 3.16 | 2.34 | 2.27 | rf |
-| S21 at 915 MHz | at least 8 dB | 11.57 | 10.26 | 12.03 | 11.97 | rf |
-| S11, worst from 902 to 928 MHz | at most -10 dB | -14.06 | -13.66 | -12.71 | -13.61 | rf |
+| NF at 915 MHz, 290 K source | at most 4.0 dB | 2.78 | 3.35 | 2.42 | 2.37 | rf |
+| S21 at 915 MHz | at least 8 dB | 10.86 | 9.29 | 11.31 | 11.47 | rf |
+| S11, worst from 902 to 928 MHz | at most -10 dB | -13.09 | -13.57 | -12.63 | -12.10 | rf |
 | stability factor mu, least from 0.1 to 10 GHz | above 1 | 1.0004 | 1.0004 | 1.0004 | 1.0004 | rf |
-| core current after trim | 552 to 648 uA | 593.7 | 596.0 | 591.6 | 603.7 | trim |
+| mu, least from 0.5 to 2 GHz | | 1.015 | 1.015 | 1.014 | 1.016 | rf |
+| core current after trim | 552 to 648 uA | 593.7 | 596.1 | 591.6 | 603.7 | trim |
 | done after enable | at most 20 us | 9.50 | 9.50 | 9.50 | 9.50 | trim |
-| sense current after done | below 1 uA | 0.070 | 0.024 | 0.008 | 0.250 | trim |
+| sense current after done | below 1 uA | 0.070 | 0.023 | 0.008 | 0.247 | trim |
 | total supply power after done | at most 1.6 mW | 0.777 | | | | trim |
-| gain of a 915 MHz tone after done | at least 8 dB | 11.34 | 10.09 | 11.84 | 11.99 | whole |
-| NF less the fitted NFmin (stretch) | at most 0.3 dB | 0.155 | | | | noisefit |
+| gain of a 915 MHz tone after done | at least 8 dB | 10.59 | 9.11 | 11.12 | 11.48 | whole |
+| core current after a 20 us supply ramp | 552 to 648 uA | 593.7 | 596.0 | 591.6 | 603.7 | startup |
+| bias loop phase margin, sense path on and off | at least 45 deg | 91.0 | 93.9 | 85.1 | 89.4 | bias |
+| NF less the fitted NFmin (stretch) | at most 0.3 dB | 0.10 | | | | noisefit |
 
-The 20-sample mismatch run of the trim bench at tt gives core currents from 577.9 to 620.7 uA, with a sigma of 13.7 uA. The noise-parameter fit at tt gives
-an NFmin of 2.50 dB at Zopt = 80.5 + j7.9 ohm and Rn = 21.2 ohm, so the NF at 50 ohm lies 0.15 dB above NFmin. Rows that are not met or not built yet are listed in signoff/pending, with their reasons.
+mu's least value over 0.1 to 10 GHz lies at 10 GHz at every corner, where it is 1/abs(S22) of the output
+match. The 20-sample mismatch run of the trim bench at tt gives core currents from 584.4 to 619.3 uA, with a
+sigma of 9.8 uA. Over 100 samples of the array bench at tt, M1 against the replica spreads by a sigma of
+1.46% (1.61% with the array's schematic). The noise-parameter fit at tt gives an NFmin of 2.68 dB at
+Zopt = 70.4 + j11.3 ohm and Rn = 20.3 ohm. Rows that are not met or not built yet are listed in
+signoff/pending, with their reasons.
+
+![Input array layout](doc/lna_input_array.png)
+
+The input array holds M1's and the replica's 32 units each, interleaved about one centroid, with MB's two
+units at that centroid and a ring of dummies. The layout script checks that the three centroids agree and
+that M1's and the replica's source paths differ by less than 0.3 ohm (0.358 and 0.349 ohm).
 
 ## Ports
 
@@ -59,7 +75,7 @@ an NFmin of 2.50 dB at Zopt = 80.5 + j7.9 ohm and Rn = 21.2 ohm, so the NF at 50
 | iref | in | bench reference current, 10 uA into the pin |
 | clk | in | 1 MHz bench clock, to the logic and the comparator |
 | en | in | enable; low holds the logic in reset with the sense path off |
-| cex0, cex1, cex2 | in | static Cex code, 4 (cex2 high) at every corner |
+| cex0, cex1, cex2 | in | static Cex code, 2 (cex1 high) at every corner |
 | done | out | calibration done; the sense path is off while it is high |
 | vdd_rf | supply | core current through Ld |
 | vdd | supply | DAC, bias mirror, input inverters |
@@ -81,7 +97,8 @@ centred on the target rather than up to one step below it.
 ## Tools
 
 The project needs these tools on PATH: ngspice 45 with the d_cosim code model and its Icarus shim, Icarus
-Verilog, Yosys with read_slang, Python 3.11 with NumPy and pytest, GNU make, and IHP SG13G2 under
+Verilog, Yosys with read_slang, KLayout with its Python module, Magic and Netgen (run by signoff), Python 3.11
+with NumPy and pytest, GNU make, and IHP SG13G2 under
 `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this workplace. Its last line is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in signoff/pending.
@@ -91,11 +108,14 @@ in signoff/pending.
 | command | what it does |
 | --- | --- |
 | `make` | compiles the logic and runs the whole bench at tt (trim, then a 915 MHz tone), printing its table |
-| `make test` | runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make test` | runs pytest, draws the cells, then `signoff run` on each configuration in signoff/ |
 | `make rtl` | compiles rtl/ for d_cosim into build/rtl/ |
+| `make layout` | draws the five leaf cells into build/gds/ with the kit's PCells (`CELLS=...` for some) |
 | `make synth` | synthesises rtl/sar_cal.sv with Yosys as a check |
 | `make target-steps` | outside CI: the trim bench at tt with its target raised across one DAC step in fifths, printing the trim residue |
 | `make tone-steps` | outside CI: the whole bench at tt against a run with half its time step while the tone runs |
+| `make crossings` | outside CI: the comparator, replica, bias, trim and rf benches at the crossing corners |
+| `make trim-codes` | outside CI: the trim bench over 100 mismatch samples at tt, printing the trimmed codes |
 | `signoff sim signoff/emmol.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
 `.ci/run` installs what the checks use, runs `make test` and prints signoff/pending.
@@ -108,7 +128,11 @@ in signoff/pending.
 | trim | deck | the whole circuit with its logic, from enable to 1 us after done | done_us, core_ua, sense_ua, sense_trial_ua, power_mw |
 | whole | deck | the same, then 100 cycles of a -40 dBm tone at 915 MHz | gain_db |
 | noisefit | command | NF at ten source impedances at 915 MHz, fitted by emmol/noisefit.py | nfmin_db, nf_gap_db, zopt_re, zopt_im, rn_ohm |
-| replica | command | M1 against its replica at code 16 with the sense path on | ratio_pct, drain_mv |
+| replica | command | M1 against its replica at code 16 with the sense path on, currents read at the supplies | ratio_pct, drain_mv |
+| array | deck | the input array alone, MB as a diode, M1 and the replica at equal drain voltage | ratio_pct |
+| bias | deck | the analog top at code 16 with Tian's probe in MB's drain wire, sense path off and on | phase_margin_deg, unity_off_mhz, unity_on_mhz |
+| startup | deck | the whole circuit with its logic, supplies and iref ramped from zero over 20 us, en 5 us later | core_ua, done_us |
+| rules | command | layout/rules.py on every drawn cell: LU.b and the spacing beside wide metal | lu_b_violations, wide_spacing_violations |
 | comparator | deck | the comparator through the real resistor pair, with the replica current ramped across the balance | trip_error_pct |
 
 NF is referred to a 290 K source at every corner: the source resistor is held at 16.85 C and the 50 ohm load
@@ -119,9 +143,11 @@ is noiseless. Supply currents are printed as delivered current, positive out of 
 | folder | contents |
 | --- | --- |
 | spice/ | one hand-written subcircuit per block, and the top lna.sp |
+| layout/ | the drawing script of the five drawn cells, the rule script and the picture script |
+| faults/ | planted faults, each a patch that signoff applies to a copy |
 | rtl/ | the calibration logic and its co-simulation wrapper |
 | benches/ | the benches that signoff runs |
 | emmol/ | Python product code: the noise-parameter fit and the shared steps of the command benches |
 | tests/ | pytest tests; tests/cases/ holds the inputs that the project writes |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | emmol.toml for the whole circuit, one configuration for each drawn cell (its DRC, LVS and own bench), the locked limits and the pending list |
 | doc/ | the design review and the design notes |
