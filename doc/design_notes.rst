@@ -97,6 +97,13 @@ of the sine's period, from the tone's start, and keeps coarse steps before it. T
 the bench prints the mean step during the tone (tone_step_ps). A second sine into its own RC, apart from the
 circuit, does shorten the step, and at 9.5 ps the gain at tt reads 0.09 dB higher (make tone-steps).
 
+Matched array on the schematic
+------------------------------
+
+M1's, MR's and MB's units moved from the core, the replica and the bias mirror into one cell, so that they
+can share a centroid. The rf bench at tt on the schematic gave the same figures before and after the move
+(NF 2.6507 dB, S21 11.568 dB, S11 -14.06 dB, code 17).
+
 Replica source resistor
 -----------------------
 
