@@ -34,8 +34,7 @@ meas tran core_a avg rf_current from=$&window_start to=$&window_stop
 meas tran sense_a avg cal_current from=$&window_start to=$&window_stop
 
 * core current before enable, which shows that the bias loop started
-let idle_current = -i(vrf)
-meas tran idle_a avg idle_current from=24u to=25u
+meas tran idle_a avg rf_current from=24u to=25u
 
 let core_ua = core_a * 1e6
 let sense_ua = sense_a * 1e6

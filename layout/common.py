@@ -87,3 +87,34 @@ def strap_ohm(layer, length, width):
 
 def vias_ohm(via, count):
     return VIA_OHM[via] / count
+
+
+def conductance_matrix(links, index):
+    """Nodal matrix of resistor links (first, second, ohm) over the nodes in index. A node outside index
+    is held at 0 V."""
+    matrix = [[0.0] * len(index) for _ in index]
+    for first, second, ohm in links:
+        for node, other in ((first, second), (second, first)):
+            if node in index:
+                matrix[index[node]][index[node]] += 1 / ohm
+                if other in index:
+                    matrix[index[node]][index[other]] -= 1 / ohm
+    return matrix
+
+
+def solve(conductances, currents):
+    """Node voltages of a small resistor network by Gaussian elimination."""
+    size = len(currents)
+    matrix = [row[:] + [currents[index]] for index, row in enumerate(conductances)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for row in range(column + 1, size):
+            factor = matrix[row][column] / matrix[column][column]
+            for index in range(column, size + 1):
+                matrix[row][index] -= factor * matrix[column][index]
+    voltages = [0.0] * size
+    for row in reversed(range(size)):
+        known = sum(matrix[row][index] * voltages[index] for index in range(row + 1, size))
+        voltages[row] = (matrix[row][size] - known) / matrix[row][row]
+    return voltages

@@ -1,8 +1,7 @@
 """LNA replica layout"""
 
-from layout.common import SHEET_OHM, VIA_OHM, Canvas
+from layout.common import SHEET_OHM, VIA_OHM, Canvas, conductance_matrix, solve
 from layout.core import VIAS, CascodeArray, boxes, check_tie_distance, cuts, snap, tie
-from layout.rppd_pair import solve
 
 # source resistor units and their rows
 RESISTOR = {"w": "26.8u", "l": "0.5u", "b": "0"}
@@ -61,13 +60,7 @@ def ladder_ohm(positions, currents, width, field, bar_field, ground_ohm):
     reference = pin if ground_ohm > 0 else number(0, 0)
     nodes = [node for node in range(pin + (1 if ground_ohm > 0 else 0)) if node != reference]
     index = {node: place for place, node in enumerate(nodes)}
-    conductance = [[0.0] * len(nodes) for _ in nodes]
-    for first, second, ohm in links:
-        for node, other in ((first, second), (second, first)):
-            if node in index:
-                conductance[index[node]][index[node]] += 1 / ohm
-                if other in index:
-                    conductance[index[node]][index[other]] -= 1 / ohm
+    conductance = conductance_matrix(links, index)
     injected = [0.0] * len(nodes)
     for spot, current in enumerate(currents):
         if number(0, spot) in index:

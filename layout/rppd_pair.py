@@ -1,7 +1,7 @@
 """Sense resistor pair cell"""
 
 from layout.bias_mirror import STRAP, Mos, Rails, resistor, tie
-from layout.common import Canvas, strap_ohm, vias_ohm
+from layout.common import Canvas, conductance_matrix, solve, strap_ohm, vias_ohm
 
 UNIT = dict(w="4u", l="22.88u", b="0")
 UNIT_OHM = 1500.0
@@ -19,24 +19,6 @@ ROW = [
     ("top", "a"),
     ("vss", "vss"),
 ]
-
-
-def solve(conductances, currents):
-    """Node voltages of a small resistor network by Gaussian elimination."""
-    size = len(currents)
-    matrix = [row[:] + [currents[index]] for index, row in enumerate(conductances)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
-        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
-        for row in range(column + 1, size):
-            factor = matrix[row][column] / matrix[column][column]
-            for index in range(column, size + 1):
-                matrix[row][index] -= factor * matrix[column][index]
-    voltages = [0.0] * size
-    for row in reversed(range(size)):
-        known = sum(matrix[row][index] * voltages[index] for index in range(row + 1, size))
-        voltages[row] = (matrix[row][size] - known) / matrix[row][row]
-    return voltages
 
 
 def wiring_ratio(rails, units, feed, sense):
@@ -60,13 +42,7 @@ def wiring_ratio(rails, units, feed, sense):
     # hold the feed point at 0 V and sink 1 A at one sense point at a time
     nodes = sorted({node for first, second, _ in resistors for node in (first, second)} - {feed}, key=str)
     number = {node: index for index, node in enumerate(nodes)}
-    conductances = [[0.0] * len(nodes) for _ in nodes]
-    for first, second, ohm in resistors:
-        for node, other in ((first, second), (second, first)):
-            if node in number:
-                conductances[number[node]][number[node]] += 1 / ohm
-                if other in number:
-                    conductances[number[node]][number[other]] -= 1 / ohm
+    conductances = conductance_matrix(resistors, number)
     drops = {}
     for name, point in sense.items():
         currents = [0.0] * len(nodes)
