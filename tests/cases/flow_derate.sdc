@@ -1,0 +1,12 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design sar_cal
+###############################################################################
+# Timing Constraints
+###############################################################################
+create_clock -name clk -period 1000.0000 [get_ports {clk}]
+set_clock_uncertainty -setup 0.2000 clk
+set_clock_uncertainty -hold 0.0500 clk
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
