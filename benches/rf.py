@@ -2,10 +2,23 @@
 """RF bench at the trimmed code"""
 
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from emmol.lna_bench import BenchError, environment, noise_figure, settle, small_signal, trim_search
+from emmol.lna_bench import (
+    F0_HZ, BenchError, environment, noise_figure, noise_sweep, settle, small_signal, sparameter_sweep,
+    trim_search, value_at,
+)
+
+# sweeps must repeat the single-frequency runs at 915 MHz to this many dB
+SWEEP_AGREEMENT_DB = 0.01
+
+
+def check_sweep(table, name, expected_db, label):
+    swept_db = value_at(table, name, F0_HZ)
+    if abs(swept_db - expected_db) > SWEEP_AGREEMENT_DB:
+        raise BenchError(f"{label} at 915 MHz is {swept_db:.4f} dB in the sweep and {expected_db:.4f} dB alone")
 
 
 def main():
@@ -16,6 +29,16 @@ def main():
         idle = settle(env, "trimmed_idle", code, sense_on=False)
         sparam = small_signal(env, code, idle)
         noise = noise_figure(env, code, idle)
+
+        # write the sweeps for the datasheet
+        start = time.monotonic()
+        sparameters = sparameter_sweep(env, code, idle)
+        noise_spectrum = noise_sweep(env, code, idle)
+        check_sweep(sparameters, "s21_db", sparam["s21_f0"], "S21")
+        check_sweep(noise_spectrum, "nf_db", noise["noise_nf_db"], "NF")
+        print(f"rf: wrote sparameters.txt ({len(sparameters['frequency'])} points) and noise_figure.txt "
+              f"({len(noise_spectrum['frequency'])} points) in {time.monotonic() - start:.1f} s",
+              file=sys.stderr, flush=True)
     except BenchError as error:
         sys.exit(f"rf: {error}")
 

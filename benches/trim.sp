@@ -8,7 +8,7 @@ rsource rfin 0 50
 .control
 set num_threads=1
 shell ln -sf $ROOT/build/rtl/sar_cal_cosim.vvp sar_cal_cosim.vvp
-save v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) i(vrf) i(vana) i(vcal)
+save v(vdd) v(done) v(sense_en) v(code0) v(code1) v(code2) v(code3) v(code4) i(vrf) i(vana) i(vcal)
 tran 5n 12u
 
 * done time
@@ -41,5 +41,19 @@ echo "sense_ua = $&sense_ua"
 echo "sense_trial_ua = $&sense_trial_ua"
 echo "power_mw = $&power_mw"
 echo "code = $&code"
+
+* trim sequence every 10 ns, written to trim_sequence.txt for the datasheet
+set sequence_plot = $curplot
+setplot new
+compose time start=0 stop=12u step=10n
+setscale time
+let code = interpolate({$sequence_plot}.bits)
+let core_ua = interpolate({$sequence_plot}.rf_current) * 1e6
+let sense_ua = interpolate({$sequence_plot}.cal_current) * 1e6
+let sense_en = interpolate({$sequence_plot}.v(sense_en))
+let done = interpolate({$sequence_plot}.v(done))
+set wr_singlescale
+set wr_vecnames
+wrdata trim_sequence.txt code core_ua sense_ua sense_en done
 .endc
 .end

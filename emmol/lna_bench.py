@@ -19,6 +19,8 @@ SETTLE_S = 6e-6
 SENSE_ON_S = 3e-6
 RAMP_S = 1e-6
 AVERAGE_S = 0.5e-6
+SPARAMETER_SWEEP_HZ = (0.6e9, 1.2e9, 121)
+NOISE_SWEEP_HZ = (0.7e9, 1.1e9, 81)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*|nan|inf)\b", re.M)
 
 
@@ -32,6 +34,7 @@ def environment():
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
         }
     except KeyError as missing:
         sys.exit(f"bench: {missing} is not set; run this bench through signoff")
@@ -98,6 +101,46 @@ def require(figures, keys, name):
     if missing:
         raise BenchError(f"{name} printed no value for {', '.join(missing)}")
     return figures
+
+
+def read_table(path, names):
+    """Columns of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames set."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"{Path(path).name} can't be read: {error.strerror}") from None
+    if not lines:
+        raise BenchError(f"{Path(path).name} is empty")
+    if tuple(lines[0]) != tuple(names):
+        raise BenchError(f"{Path(path).name} has columns {' '.join(lines[0])}, expected {' '.join(names)}")
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise BenchError(f"{Path(path).name} holds {len(rows)} rows of data")
+    columns = [[] for _ in names]
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != len(names):
+            raise BenchError(f"{Path(path).name} line {number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{Path(path).name} line {number}: not a number in {' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{Path(path).name} line {number}: non-finite value in {' '.join(fields)}")
+        for column, value in zip(columns, values):
+            column.append(value)
+    scale = columns[0]
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise BenchError(f"{Path(path).name}: {names[0]} does not rise from row to row")
+    return {name: tuple(column) for name, column in zip(names, columns)}
+
+
+def value_at(table, name, scale_value, tolerance=1e-6):
+    """Value of a column at the row whose first column equals scale_value within a relative tolerance."""
+    scale = next(iter(table.values()))
+    for index, point in enumerate(scale):
+        if abs(point - scale_value) <= tolerance * abs(scale_value):
+            return table[name][index]
+    raise BenchError(f"no row at {scale_value:g} in the {name} column")
 
 
 def read_final_voltages(path):
@@ -226,6 +269,15 @@ def check_operating_point(core_a, state, name):
                          f"settled {state['core_a'] * 1e6:.1f} uA")
 
 
+def source_resistor(env, name, node1, node2, ohm):
+    """A source resistor whose noise is that of 290 K at the corner's temperature.
+
+    The offset from the circuit temperature is given with dtemp, because ngspice 45 takes an instance temp
+    as an offset from TNOM in .noise (temp=16.85 gives 317 K).
+    """
+    return f"{name} {node1} {node2} {ohm} dtemp={T0_KELVIN - 273.15 - env['temp']:.6g}"
+
+
 def noise_figure(env, code, state, impedance=complex(SOURCE_OHM, 0.0), name="noise"):
     """NF against a source of the given impedance held at 290 K, with a noiseless 50 ohm load."""
     if impedance.real <= 0:
@@ -234,7 +286,7 @@ def noise_figure(env, code, state, impedance=complex(SOURCE_OHM, 0.0), name="noi
     omega = 2 * math.pi * F0_HZ
     lines += [
         "vsource source 0 dc 0 ac 1",
-        f"rsource source reactance {impedance.real} temp={T0_KELVIN - 273.15}",
+        source_resistor(env, "rsource", "source", "reactance", impedance.real),
         f"rload rfout 0 {SOURCE_OHM} noisy=0",
     ]
     # add the source reactance as a lossless element, so that only rsource is noisy
@@ -263,3 +315,88 @@ def noise_figure(env, code, state, impedance=complex(SOURCE_OHM, 0.0), name="noi
     require(figures, ("op_core_a", "noise_nf_db"), name)
     check_operating_point(figures["op_core_a"], state, name)
     return figures
+
+
+def sparameter_lines(file, sweep=SPARAMETER_SWEEP_HZ):
+    """Control lines that write S11, S21 and S22 in dB over frequency, for ports 1 and 2 of the deck."""
+    start, stop, points = sweep
+    return [
+        f"sp lin {points} {start} {stop}",
+        "let s11_db = db(s_1_1)",
+        "let s21_db = db(s_2_1)",
+        "let s22_db = db(s_2_2)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {file} s11_db s21_db s22_db",
+    ]
+
+
+def noise_lines(file, source_ohm, sweep=NOISE_SWEEP_HZ):
+    """Control lines that write NF over frequency, from vsource behind source_ohm to v(rfout).
+
+    The deck must hold the source resistor at 290 K and mark the load noisy=0.
+    """
+    start, stop, points = sweep
+    return [
+        f"ac lin {points} {start} {stop}",
+        f"noise v(rfout) vsource lin {points} {start} {stop}",
+        "setplot noise1",
+        f"let source_noise = sqrt(4*{BOLTZMANN}*{T0_KELVIN}*{source_ohm})*abs(ac1.v(rfout))",
+        "let nf_db = 20*log10(onoise_spectrum/source_noise)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {file} nf_db",
+    ]
+
+
+def sweep_table(env, name, file, names, points):
+    """Read back a sweep that a deck wrote, and refuse a short or missing one."""
+    table = read_table(env["folder"] / file, names)
+    if len(table[names[0]]) != points:
+        raise BenchError(f"{name}: {file} holds {len(table[names[0]])} points, expected {points}")
+    return table
+
+
+def sparameter_sweep(env, code, state, name="sparameters"):
+    """S-parameters over frequency at the trimmed code, written to NAME.txt."""
+    file = f"{name}.txt"
+    (env["folder"] / file).unlink(missing_ok=True)
+    lines = circuit(env, code, sense_on=False) + nodesets(state)
+    lines += [
+        "vport1 rfin 0 dc 0 ac 1 portnum 1 z0=50",
+        "vport2 rfout 0 dc 0 ac 0 portnum 2 z0=50",
+    ]
+    control = [
+        "op",
+        "let rf_current = -i(vrf)",
+        'echo "op_core_a = $&rf_current"',
+    ] + sparameter_lines(file)
+    figures = simulate(env, name, lines, control)
+    require(figures, ("op_core_a",), name)
+    check_operating_point(figures["op_core_a"], state, name)
+    return sweep_table(env, name, file, ("frequency", "s11_db", "s21_db", "s22_db"), SPARAMETER_SWEEP_HZ[2])
+
+
+def noise_sweep(env, code, state, name="noise_figure"):
+    """NF over frequency with the 50 ohm source and noiseless load of noise_figure, written to NAME.txt."""
+    file = f"{name}.txt"
+    (env["folder"] / file).unlink(missing_ok=True)
+    lines = circuit(env, code, sense_on=False) + nodesets(state)
+    lines += [
+        "vsource source 0 dc 0 ac 1",
+        source_resistor(env, "rsource", "source", "rfin", SOURCE_OHM),
+        f"rload rfout 0 {SOURCE_OHM} noisy=0",
+    ]
+    control = [
+        "op",
+        "let rf_current = -i(vrf)",
+        'echo "op_core_a = $&rf_current"',
+    ] + noise_lines(file, SOURCE_OHM)
+    figures = simulate(env, name, lines, control)
+    require(figures, ("op_core_a",), name)
+    check_operating_point(figures["op_core_a"], state, name)
+
+    # KLU gives wrong .noise results, so refuse a run that used it
+    if re.search(r"Using KLU", (env["folder"] / f"{name}.log").read_text()):
+        raise BenchError(f"{name}: ngspice solved the noise run with KLU")
+    return sweep_table(env, name, file, ("frequency", "nf_db"), NOISE_SWEEP_HZ[2])
