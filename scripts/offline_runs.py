@@ -151,6 +151,35 @@ def trim_codes(arguments):
     print(f"core_max_ua = {max(currents):.2f}")
 
 
+TWO_TONE = """include = "signoff/emmol.toml"
+
+[[bench]]
+name = "two_tone"
+command = "python3 benches/model.py --transistors"
+cell = ["ind_q10", "lna_input_array", "lna_core", "lna_output_match", "lna_bias_mirror", "lna_dac", "lna_replica", "lna_rppd_pair", "lna_comparator"]
+minutes = 120
+"""
+
+
+def two_tone(arguments):
+    # the model bench's two-tone on the whole circuit at tt, with the drawn cells extracted
+    folder = ROOT / "build" / "two_tone"
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / "two_tone.toml"
+    config.write_text(TWO_TONE)
+    print("offline: signoff sim two_tone at tt, drawn cells extracted", flush=True)
+    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "two_tone", "--corner", "tt",
+                             "--samples", "0", "--out", str(folder / "run")], cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, end="")
+    sys.stderr.write(result.stderr)
+    log = folder / "run" / "spec" / "two_tone" / "tt" / "command.log"
+    if not log.exists():
+        sys.exit(f"offline: {log} is missing")
+    print(log.read_text(), end="")
+    if result.returncode != 0:
+        sys.exit("offline: the two-tone run failed")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -163,6 +192,7 @@ def main():
     codes.add_argument("--samples", type=int, default=100)
     codes.add_argument("--jobs", type=int, default=4)
     codes.set_defaults(run=trim_codes)
+    commands.add_parser("two-tone", help="the model bench's two-tone on the extracted transistors at tt").set_defaults(run=two_tone)
     arguments = parser.parse_args()
     arguments.run(arguments)
 

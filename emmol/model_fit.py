@@ -1,0 +1,302 @@
+"""Core model fit"""
+
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*|nan|inf)\b", re.M)
+SWEEP_MV = 40.0
+SWEEP_STEP_MV = 2.0
+POLYNOMIAL_ORDER = 5
+BLOCK_FIGURES = (
+    "op_drain_a", "y11_re", "y11_im", "y21_re", "y21_im", "y22_re", "y22_im", "input_noise",
+)
+
+
+class FitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class CoreParameters:
+    ct: float
+    rg: float
+    gm1: float
+    gm3: float
+    en: float
+    cout: float
+    gout: float
+    vds0: float
+
+    def model_line(self, name, gate, source, drain, model="core_model"):
+        return (f"{name} {gate} {source} {drain} {model}\n"
+                f".model {model} emmol_core ct={self.ct:.6e} rg={self.rg:.6e} gm1={self.gm1:.6e} "
+                f"gm3={self.gm3:.6e} en={self.en:.6e} cout={self.cout:.6e} gout={self.gout:.6e} "
+                f"vds0={self.vds0:.6e}")
+
+
+@dataclass(frozen=True)
+class BlockRun:
+    frequency: float
+    gate_v: float
+    source_v: float
+    drain_v: float
+    drain_a: float
+    y11: complex
+    y21: complex
+    y22: complex
+    input_noise: float
+    sweep_v: np.ndarray
+    sweep_a: np.ndarray
+
+
+def block_deck(title, includes, instances, gate_v, source_v, drain_v, held, frequency):
+    """Deck that holds the core's gate, source and drain at their bias and measures it.
+
+    Gate, source and drain are held by voltage sources, so each is an AC short while another is driven.
+    The drain current is read at the drain source, and a unit transresistance turns it into the noise
+    output.
+    """
+    lines = [title]
+    lines += [f".include {path}" for path in includes]
+    lines += list(instances)
+    lines += [
+        f"vgate g 0 dc {gate_v:.9g} ac 1",
+        f"vsource s 0 dc {source_v:.9g} ac 0",
+        f"vdrain d 0 dc {drain_v:.9g} ac 0",
+        "hsense sense 0 vdrain 1",
+    ]
+    for index, (node, value) in enumerate(sorted(held.items())):
+        lines.append(f"vheld{index} {node} 0 dc {value:.9g}")
+    span = SWEEP_MV * 1e-3
+    step = SWEEP_STEP_MV * 1e-3
+    control = [
+        "set num_threads=1",
+        "op",
+        "let drain_current = -i(vdrain)",
+        'echo "op_drain_a = $&drain_current"',
+
+        f"ac lin 1 {frequency} {frequency}",
+        "let y11 = -i(vgate)",
+        "let y21 = -i(vdrain)",
+        "let y11_re = real(y11)",
+        "let y11_im = imag(y11)",
+        "let y21_re = real(y21)",
+        "let y21_im = imag(y21)",
+        'echo "y11_re = $&y11_re"',
+        'echo "y11_im = $&y11_im"',
+        'echo "y21_re = $&y21_re"',
+        'echo "y21_im = $&y21_im"',
+
+        "alter @vgate[acmag] = 0",
+        "alter @vdrain[acmag] = 1",
+        f"ac lin 1 {frequency} {frequency}",
+        "let y22 = -i(vdrain)",
+        "let y22_re = real(y22)",
+        "let y22_im = imag(y22)",
+        'echo "y22_re = $&y22_re"',
+        'echo "y22_im = $&y22_im"',
+
+        "alter @vgate[acmag] = 1",
+        "alter @vdrain[acmag] = 0",
+        f"noise v(sense) vgate lin 1 {frequency} {frequency}",
+        # the spectrum is the current plot, whose number depends on the analyses before it
+        "let input_noise = inoise_spectrum",
+        'echo "input_noise = $&input_noise"',
+
+        # tighten the tolerance, because Newton's default stop leaves errors near the cubic term's size
+        "option reltol=1e-6",
+        f"dc vgate {gate_v - span:.9g} {gate_v + span + step / 2:.9g} {step:.9g}",
+        "let sweep_current = -i(vdrain)",
+        "wrdata sweep.txt sweep_current",
+    ]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def run_block(folder, name, deck):
+    """Run a block deck in folder and return its figures and the gate sweep's text."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    sweep = folder / "sweep.txt"
+    if sweep.exists():
+        sweep.unlink()
+    print(f"model: running {path.name}", file=sys.stderr, flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
+        raise FitError(f"ngspice failed in {path.name}; see {name}.log")
+    if not sweep.exists():
+        raise FitError(f"{path.name} wrote no gate sweep")
+    renamed = folder / f"{name}_sweep.txt"
+    sweep.replace(renamed)
+    return result.stdout, renamed.read_text()
+
+
+def read_block_run(output, sweep_text, frequency, gate_v, source_v, drain_v):
+    """Collect one block run, refusing a missing, repeated or unreadable figure or sweep."""
+    found = {}
+    for key, value in FIGURE.findall(output):
+        if key in found:
+            raise FitError(f"block run printed {key} twice")
+        found[key] = float(value)
+    missing = [key for key in BLOCK_FIGURES if key not in found or not math.isfinite(found[key])]
+    if missing:
+        raise FitError(f"block run printed no value for {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(sweep_text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FitError(f"gate sweep line {number} is not numeric: {line.strip()!r}") from None
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise FitError(f"gate sweep line {number} does not hold a voltage and a current")
+        rows.append(values)
+    points = int(round(2 * SWEEP_MV / SWEEP_STEP_MV)) + 1
+    if len(rows) != points:
+        raise FitError(f"gate sweep holds {len(rows)} points, not {points}")
+    sweep = np.array(rows)
+    if np.any(np.diff(sweep[:, 0]) <= 0):
+        raise FitError("gate sweep voltages do not rise")
+
+    return BlockRun(
+        frequency=frequency, gate_v=gate_v, source_v=source_v, drain_v=drain_v,
+        drain_a=found["op_drain_a"],
+        y11=complex(found["y11_re"], found["y11_im"]),
+        y21=complex(found["y21_re"], found["y21_im"]),
+        y22=complex(found["y22_re"], found["y22_im"]),
+        input_noise=found["input_noise"],
+        sweep_v=sweep[:, 0], sweep_a=sweep[:, 1],
+    )
+
+
+def fit_core(run):
+    """Fit the model's parameters to one block run."""
+    omega = 2 * math.pi * run.frequency
+
+    # input: series rg and ct from the gate impedance
+    if abs(run.y11) == 0:
+        raise FitError("gate admittance is zero")
+    z11 = 1 / run.y11
+    if z11.imag >= 0 or z11.real <= 0:
+        raise FitError(f"gate impedance {z11.real:.3f}{z11.imag:+.3f}j ohm is not a lossy capacitor")
+    rg = z11.real
+    ct = -1 / (omega * z11.imag)
+
+    # transconductance on the voltage across ct
+    gm1 = abs(run.y21 * complex(1, omega * rg * ct))
+    if run.y21.real <= 0:
+        raise FitError(f"drain current falls as the gate rises (y21 = {run.y21:.4g})")
+
+    # drain admittance
+    gout = run.y22.real
+    cout = run.y22.imag / omega
+    if gout < 0 or cout <= 0:
+        raise FitError(f"drain admittance {run.y22:.4g} S is not a conductance with a capacitance")
+
+    # cubic term from the gate sweep, as its Taylor coefficient at the bias
+    offset = run.sweep_v - run.gate_v
+    at_bias = np.argmin(np.abs(offset))
+    if abs(offset[at_bias]) > 1e-6:
+        raise FitError("gate sweep does not pass through the bias point")
+    if abs(run.sweep_a[at_bias] - run.drain_a) > 1e-3 * abs(run.drain_a) + 1e-12:
+        raise FitError(f"gate sweep gives {run.sweep_a[at_bias]:.6g} A at the bias, "
+                       f"the operating point {run.drain_a:.6g} A")
+    coefficients = np.polynomial.polynomial.polyfit(offset, run.sweep_a, POLYNOMIAL_ORDER)
+    gm3 = coefficients[3]
+
+    # input noise, referred from the gate terminal to the voltage across ct
+    if not run.input_noise > 0:
+        raise FitError(f"input noise {run.input_noise} V/sqrt(Hz) is not positive")
+    en = run.input_noise / abs(complex(1, omega * rg * ct))
+
+    return CoreParameters(
+        ct=ct, rg=rg, gm1=gm1, gm3=gm3, en=en, cout=cout, gout=gout,
+        vds0=run.drain_v - run.source_v,
+    ), coefficients[1]
+
+
+def instance_lines(path, names):
+    """Instance lines of a netlist by name, in the order asked, each exactly once."""
+    lines = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in names:
+            if fields[0].lower() in lines:
+                raise FitError(f"{fields[0]} appears twice in {path}")
+            lines[fields[0].lower()] = line.strip()
+    missing = [name for name in names if name not in lines]
+    if missing:
+        raise FitError(f"{path} holds no {', '.join(missing)}")
+    return [lines[name] for name in names]
+
+
+def tone_amplitudes(time, voltage, frequencies, start, stop):
+    """Amplitude of each frequency over a window that holds a whole number of its periods."""
+    time = np.asarray(time)
+    voltage = np.asarray(voltage)
+    if time.size < 10 or np.any(np.diff(time) <= 0):
+        raise FitError("transient holds too few points or time does not rise")
+    if time[0] > start or time[-1] < stop:
+        raise FitError(f"transient from {time[0]:.3g} to {time[-1]:.3g} s misses the window")
+    step = np.min(np.diff(time[(time >= start) & (time <= stop)]))
+    count = int(math.ceil((stop - start) / step))
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = np.interp(grid, time, voltage)
+    amplitudes = []
+    for frequency in frequencies:
+        periods = frequency * (stop - start)
+        if abs(periods - round(periods)) > 1e-6:
+            raise FitError(f"{frequency:.6g} Hz has no whole number of periods in the window")
+        phasor = np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+        amplitudes.append(2 * abs(phasor))
+    return amplitudes
+
+
+def two_tone_window(tones, settle_windows=3, step_fraction=200):
+    """Analysis window and fixed maximum step of a two-tone run.
+
+    The window is one period of the tones' spacing, so that every tone and IM3 product has a whole number
+    of periods in it, and it follows settle_windows such periods for the networks to settle.
+    """
+    low, high = sorted(tones)
+    spacing = high - low
+    if spacing <= 0:
+        raise FitError("the two tones must differ")
+    for tone in tones:
+        if abs(tone / spacing - round(tone / spacing)) > 1e-9:
+            raise FitError(f"{tone:.6g} Hz is not a multiple of the tone spacing")
+    window = 1 / spacing
+    start = settle_windows * window
+    step = 1 / (2 * high - low) / step_fraction
+    return start, start + window, step
+
+
+def to_dbm(amplitude, load_ohm=50.0):
+    if not amplitude > 0:
+        raise FitError(f"tone amplitude {amplitude} V is not positive")
+    return 10 * math.log10(amplitude ** 2 / (2 * load_ohm) / 1e-3)
+
+
+def intercept(level_dbm, amplitudes, load_ohm=50.0):
+    """Input intercept from one two-tone run: the tones' and the IM3 products' amplitudes at the load."""
+    if len(amplitudes) != 4:
+        raise FitError("a two-tone run needs two tones and two IM3 products")
+    fundamental = 10 * math.log10(sum(10 ** (to_dbm(a, load_ohm) / 10) for a in amplitudes[:2]) / 2)
+    im3 = 10 * math.log10(sum(10 ** (to_dbm(a, load_ohm) / 10) for a in amplitudes[2:]) / 2)
+    return {
+        "fundamental_dbm": fundamental,
+        "im3_dbm": im3,
+        "iip3_dbm": level_dbm + (fundamental - im3) / 2,
+    }
