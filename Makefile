@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/sar_cal_cosim.vvp
 
-.PHONY: all rtl whole test pytest signoff synth deps clean layout
+.PHONY: all rtl model logic flow whole test pytest signoff synth deps clean layout netlists plots
 
 all: whole
 
@@ -20,10 +20,26 @@ $(VVP): rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/sar_cal_cosim.sv rtl/sar_cal.sv
 
+# compile the core model for ngspice
+OSDI := build/model/emmol_core.osdi
+model: $(OSDI)
+
+$(OSDI): model/emmol_core.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # synthesise the logic once as a syntax and synthesis check
 synth: rtl/sar_cal.sv
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/sar_cal.sv; synth -top sar_cal; stat"
+
+# run the logic's self-checking testbench in Icarus
+logic:
+	$(PYTHON) benches/logic.py
+
+# place and route the logic through the kit's stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # run the whole circuit at typical and print the results table
 whole: rtl
@@ -38,26 +54,41 @@ export KLAYOUT_PATH
 layout:
 	@for cell in $(CELLS); do klayout -zz -r layout/draw.py -rd cells=$$cell || exit 1; done
 
+# join the schematic's devices of the three largest drawn cells with their extracted wiring capacitance
+# Magic extracts a device for every finger, which makes the whole-circuit runs several times longer.
+WIRED := lna_input_array lna_core lna_replica
+netlists: layout
+	@for cell in $(WIRED); do \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \
+		$(PYTHON) scripts/wired_netlist.py $$cell --schematic spice/$$cell.sp \
+			--extracted build/extracted/$$cell.spice --out build/netlists/$$cell.spice || exit 1; \
+	done
+
 # install the Python packages that the tests import, where they are missing
 deps:
-	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout
+	@$(PYTHON) -c "import numpy, pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout matplotlib
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl synth layout
+signoff: rtl synth layout netlists model
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: pytest signoff
+test: pytest signoff plots
+
+# draw the datasheet's plots into doc/ from the runs of signoff/emmol.toml
+plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build
 
 # recorded runs outside CI, at tt
-.PHONY: target-steps tone-steps crossings trim-codes
+.PHONY: target-steps tone-steps crossings trim-codes two-tone
 target-steps: rtl
 	$(PYTHON) scripts/offline_runs.py target-steps | tee build/target_steps.txt
 
@@ -69,3 +100,6 @@ crossings: rtl
 
 trim-codes: rtl
 	$(PYTHON) scripts/offline_runs.py trim-codes | tee build/trim_codes.txt
+
+two-tone: rtl model
+	$(PYTHON) scripts/offline_runs.py two-tone | tee build/two_tone.txt

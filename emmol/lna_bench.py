@@ -188,7 +188,8 @@ def settle(env, name, code, sense_on):
     control = [
         "set filetype=ascii",
         f"save all {sink}",
-        f"tran 10n {SETTLE_S}",
+        # store only the last microsecond, which the measures read, because every node is written out
+        f"tran 10n {SETTLE_S} {start - AVERAGE_S - 100e-9:.4g}",
         "let rf_current = -i(vrf)",
         "let cal_current = -i(vcal)",
         "let analog_current = -i(vana)",
@@ -234,16 +235,24 @@ def nodesets(state):
     return [f".nodeset v({node})={value:.6g}" for node, value in sorted(state["nodes"].items())]
 
 
+PORTS = [
+    "vport1 rfin 0 dc 0 ac 1 portnum 1 z0=50",
+    "vport2 rfout 0 dc 0 ac 0 portnum 2 z0=50",
+]
+
+
+def idle_run(env, name, code, state, lines, control, keys=()):
+    """A run of the idle circuit from its settled state, refused if its operating point left that state."""
+    operating_point = ["op", "let rf_current = -i(vrf)", 'echo "op_core_a = $&rf_current"']
+    figures = simulate(env, name, circuit(env, code, sense_on=False) + nodesets(state) + lines,
+                       operating_point + control)
+    require(figures, ("op_core_a", *keys), name)
+    check_operating_point(figures["op_core_a"], state, name)
+    return figures
+
+
 def small_signal(env, code, state):
-    lines = circuit(env, code, sense_on=False) + nodesets(state)
-    lines += [
-        "vport1 rfin 0 dc 0 ac 1 portnum 1 z0=50",
-        "vport2 rfout 0 dc 0 ac 0 portnum 2 z0=50",
-    ]
     control = [
-        "op",
-        "let rf_current = -i(vrf)",
-        'echo "op_core_a = $&rf_current"',
         "sp lin 100 0.1e9 10e9",
         "let delta = s_1_1*s_2_2 - s_1_2*s_2_1",
         "let mu = (1 - abs(s_1_1)^2)/(abs(s_2_2 - delta*conj(s_1_1)) + abs(s_1_2*s_2_1))",
@@ -256,10 +265,8 @@ def small_signal(env, code, state):
         "meas sp s11_worst max s11",
         f"meas sp s21_f0 find s21 at={F0_HZ}",
     ]
-    figures = simulate(env, "sparam", lines, control)
-    require(figures, ("op_core_a", "mu_min", "mu_min_hz", "mu_band_min", "s11_worst", "s21_f0"), "sparam")
-    check_operating_point(figures["op_core_a"], state, "sparam")
-    return figures
+    return idle_run(env, "sparam", code, state, PORTS, control,
+                    ("mu_min", "mu_min_hz", "mu_band_min", "s11_worst", "s21_f0"))
 
 
 def check_operating_point(core_a, state, name):
@@ -282,9 +289,8 @@ def noise_figure(env, code, state, impedance=complex(SOURCE_OHM, 0.0), name="noi
     """NF against a source of the given impedance held at 290 K, with a noiseless 50 ohm load."""
     if impedance.real <= 0:
         raise ValueError(f"source resistance must be positive, got {impedance}")
-    lines = circuit(env, code, sense_on=False) + nodesets(state)
     omega = 2 * math.pi * F0_HZ
-    lines += [
+    lines = [
         "vsource source 0 dc 0 ac 1",
         source_resistor(env, "rsource", "source", "reactance", impedance.real),
         f"rload rfout 0 {SOURCE_OHM} noisy=0",
@@ -299,9 +305,6 @@ def noise_figure(env, code, state, impedance=complex(SOURCE_OHM, 0.0), name="noi
     else:
         lines.append("vshort reactance rfin 0")
     control = [
-        "op",
-        "let rf_current = -i(vrf)",
-        'echo "op_core_a = $&rf_current"',
         f"ac lin 1 {F0_HZ} {F0_HZ}",
         f"noise v(rfout) vsource lin 1 {F0_HZ} {F0_HZ}",
         "let output_noise = noise1.onoise_spectrum",
@@ -311,10 +314,7 @@ def noise_figure(env, code, state, impedance=complex(SOURCE_OHM, 0.0), name="noi
         'echo "noise_nf_db = $&nf"',
         'echo "noise_gain = $&gain"',
     ]
-    figures = simulate(env, name, lines, control)
-    require(figures, ("op_core_a", "noise_nf_db"), name)
-    check_operating_point(figures["op_core_a"], state, name)
-    return figures
+    return idle_run(env, name, code, state, lines, control, ("noise_nf_db",))
 
 
 def sparameter_lines(file, sweep=SPARAMETER_SWEEP_HZ):
@@ -361,19 +361,7 @@ def sparameter_sweep(env, code, state, name="sparameters"):
     """S-parameters over frequency at the trimmed code, written to NAME.txt."""
     file = f"{name}.txt"
     (env["folder"] / file).unlink(missing_ok=True)
-    lines = circuit(env, code, sense_on=False) + nodesets(state)
-    lines += [
-        "vport1 rfin 0 dc 0 ac 1 portnum 1 z0=50",
-        "vport2 rfout 0 dc 0 ac 0 portnum 2 z0=50",
-    ]
-    control = [
-        "op",
-        "let rf_current = -i(vrf)",
-        'echo "op_core_a = $&rf_current"',
-    ] + sparameter_lines(file)
-    figures = simulate(env, name, lines, control)
-    require(figures, ("op_core_a",), name)
-    check_operating_point(figures["op_core_a"], state, name)
+    idle_run(env, name, code, state, PORTS, sparameter_lines(file))
     return sweep_table(env, name, file, ("frequency", "s11_db", "s21_db", "s22_db"), SPARAMETER_SWEEP_HZ[2])
 
 
@@ -381,20 +369,12 @@ def noise_sweep(env, code, state, name="noise_figure"):
     """NF over frequency with the 50 ohm source and noiseless load of noise_figure, written to NAME.txt."""
     file = f"{name}.txt"
     (env["folder"] / file).unlink(missing_ok=True)
-    lines = circuit(env, code, sense_on=False) + nodesets(state)
-    lines += [
+    lines = [
         "vsource source 0 dc 0 ac 1",
         source_resistor(env, "rsource", "source", "rfin", SOURCE_OHM),
         f"rload rfout 0 {SOURCE_OHM} noisy=0",
     ]
-    control = [
-        "op",
-        "let rf_current = -i(vrf)",
-        'echo "op_core_a = $&rf_current"',
-    ] + noise_lines(file, SOURCE_OHM)
-    figures = simulate(env, name, lines, control)
-    require(figures, ("op_core_a",), name)
-    check_operating_point(figures["op_core_a"], state, name)
+    idle_run(env, name, code, state, lines, noise_lines(file, SOURCE_OHM))
 
     # KLU gives wrong .noise results, so refuse a run that used it
     if re.search(r"Using KLU", (env["folder"] / f"{name}.log").read_text()):

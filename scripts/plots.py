@@ -23,7 +23,7 @@ MAX_BYTES = 150 * 1024
 SPARAMETER_COLUMNS = ("frequency", "s11_db", "s21_db", "s22_db")
 NOISE_COLUMNS = ("frequency", "nf_db")
 SEQUENCE_COLUMNS = ("time", "code", "core_ua", "sense_ua", "sense_en", "done")
-HEADER = re.compile(r"\* (\w+)(, extracted by Magic)?")
+HEADER = re.compile(r"\* (\w+)(, extracted by (Magic|the project))?")
 
 
 class PlotError(RuntimeError):
@@ -65,9 +65,10 @@ def read_cells(folder, names):
         elif word == ".ends":
             depth -= 1
         elif depth == 0:
+            # a netlist of the project's own repeats its cell's name below signoff's header
             match = HEADER.fullmatch(line.strip())
             if match:
-                cells[match.group(1)] = bool(match.group(2))
+                cells[match.group(1)] = cells.get(match.group(1)) or match.group(3) or False
         if depth < 0:
             raise PlotError(f"{path} line {number}: .ends without its .subckt")
     if depth != 0:
@@ -97,6 +98,9 @@ def describe_netlist(cells, config):
         kind = "extracted with R and C"
     else:
         kind = "extracted"
+    wired = [name for name in extracted if cells[name] == "the project"]
+    if wired:
+        kind += f" ({', '.join(label(name) for name in wired)} as schematic units with the extracted wiring)"
     line = f"netlist: {', '.join(label(name) for name in extracted)} {kind}"
     if schematic:
         line += f"; {', '.join(label(name) for name in schematic)} from schematic"

@@ -126,10 +126,18 @@ def test_run_folder_is_found_once(tmp_path):
 def test_netlist_line_names_extracted_and_schematic_cells(tmp_path):
     (tmp_path / "cells.spice").write_text(CELLS)
     cells = plots.read_cells(tmp_path, CONFIG)
-    assert cells == {"lna_input_array": True, "lna_dac": False}
+    assert cells == {"lna_input_array": "Magic", "lna_dac": False}
     assert plots.describe_netlist(cells, CONFIG) == \
         "netlist: input_array extracted, capacitance only; dac from schematic"
     assert plots.describe_netlist({"lna_dac": False}, CONFIG) == "netlist: every cell from its schematic"
+
+    # a netlist of the project's own carries signoff's header and its own
+    (tmp_path / "cells.spice").write_text(CELLS.replace("extracted by Magic", "extracted by the project\n* lna_input_array"))
+    cells = plots.read_cells(tmp_path, CONFIG)
+    assert cells == {"lna_input_array": "the project", "lna_dac": False}
+    assert plots.describe_netlist(cells, CONFIG) == ("netlist: input_array extracted, capacitance only "
+                                                     "(input_array as schematic units with the extracted wiring); "
+                                                     "dac from schematic")
 
 
 def test_configured_cells_are_described(tmp_path):
