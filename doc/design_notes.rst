@@ -177,3 +177,62 @@ Bench drive of the drawn core
 
 The core's own bench first held x at 0.5 V with a voltage source, which drove 7.5 to 31 mA through M2. A
 600 uA current source into x now sets the cascode's current, as M1 does in the circuit.
+
+Noise source temperature
+------------------------
+
+The rf and noisefit benches held their 50 ohm source at 290 K with an instance temperature (temp=16.85).
+ngspice 45 takes that value in .noise as an offset from TNOM, so the source was at 317 K at every corner
+(a 50 ohm source into a noiseless load read 0.39 dB instead of 0 dB). Every NF figure up to that point read
+high by about 0.09 in noise factor, which is on the safe side of the nf row. The source resistor now carries
+dtemp, the offset from the corner's own temperature to 290 K (source_resistor in emmol/lna_bench.py), and
+a test reads 0 dB for that source at -20, 27 and 85 C. The figures in the README and the datasheet are from
+runs made after the change.
+
+Core model noise
+----------------
+
+The first core model put its input-referred noise in series with the gate. On the schematic at tt the model
+bench read NF 3.93 dB against 2.65 dB for the transistors. A source in series with the gate sees the input
+network's voltage gain, as the 50 ohm source does, whereas M1's channel noise lies at the drain, where the
+feedback through Ls roughly halves it at match. The model now injects gm1 en at the drain, with the same
+en, and reads 2.59 dB in the same run.
+
+Core block run
+--------------
+
+The block run of the core first swept the gate at a relative tolerance of 1e-7, to keep Newton's stop
+below the cubic term. On the extracted core that tolerance failed the operating point of the sweep, which
+fell through gmin and source stepping into a transient operating point and ran for minutes. At 1e-6 the
+sweep takes a few seconds and gives the same fit to four digits as 1e-4 and 1e-5 (gm3 0.5089 A/V^3 at tt).
+The known core in the fit's tests first wrote its cubic term as (v - 0.5)^3, which ngspice evaluates as
+abs(v - 0.5)^3, and the fit found +0.0196 A/V^3 for +0.8. The test core now multiplies the terms out.
+
+CI time with every finger extracted
+-----------------------------------
+
+With the model, logic and flow benches and the Lg fault added, one ``signoff run signoff/emmol.toml`` on
+8 cores took 2321 s: 1821 s for the rows and 496 s for the faults. Magic extracts one device for every
+finger, 736 in the input array, 300 in the replica and 176 in the core, and each trim run took about 230 s
+(one, at ss_hot, 1075 s). The input array, the core and the replica are now simulated from
+build/netlists/CELL.spice (``extracted`` in signoff/emmol.toml), which scripts/wired_netlist.py writes from
+the schematic's unit devices and every capacitor of the cell's Magic extraction that joins two of the
+schematic's nets. The array and the core keep all their extracted capacitance and the replica 94%, whose
+rest lies inside its source resistor chain. One rf run at tt fell from 276 s to 73 s. The resistor pair and
+the bias mirror, 45 and 36 devices, stay on Magic's netlist, and every drawn cell keeps its own
+configuration on Magic's extraction.
+
+The two netlists do not read the same. At tt the core's block run of the model bench gives Ct = 1.58 pF
+against 1.66 pF, and 262 fF against 281 fF at the drain. The diffusion areas and perimeters of a ten-finger
+unit and of its ten extracted fingers add up to the same values, so the difference lies in what the
+transistor model adds once for each device. The rf bench at tt gives NF 2.48 dB, S21 11.36 dB and S11
+-12.32 dB on the new netlists, against 2.57, 10.86 and -13.09 dB on Magic's. The figures in the README and
+the datasheet are from the new netlists, and the run on Magic's is kept below.
+
+=========================  ======  ======  =======  =======
+rf bench, Magic's netlist  tt      ss_hot  ss_cold  ff_cold
+=========================  ======  ======  =======  =======
+nf_db                      2.57    3.16    2.18     2.13
+s21_db                     10.86   9.29    11.31    11.47
+s11_db                     -13.09  -13.57  -12.63   -12.10
+=========================  ======  ======  =======  =======

@@ -82,7 +82,7 @@ the planted faults, worked by hand in the same way.
      - medium
      - Benches print delivered current as positive, and the trim bench also prints the sense current
        during a trial.
-     - tests/test_lna_bench.py checks the delivered-current sign with a known load in both orientations and at half the load. The trim bench prints sense_trial_ua during the third trial (738 uA at tt). The planted logic fault that holds sense_en high is not written yet.
+     - tests/test_lna_bench.py checks the delivered-current sign with a known load in both orientations and at half the load. The trim bench prints sense_trial_ua during the third trial (738 uA at tt). The planted logic fault logic_sense_held leaves sense_en high after done and is caught by the logic bench (772 failed checks), ahead of any analog run.
    * - 11
      - NF, S21, S11 and mu bind on extracted transistors, but the rf bench simulates the schematic. A
        schematic NF of 3.2 dB at ss_hot with 1 dB of gate and source wiring would read 3.2 dB and pass.
@@ -105,7 +105,9 @@ the planted faults, worked by hand in the same way.
        50 units must fail core_current. Lg at 12.2 nH in lna.sp comes with the model.
      - dac_sink_40 fault, run against a copy at every corner before it was committed: trim.core_ua 474.7,
        479.7, 476.7 and 482.1 uA at tt, ss_hot, ss_cold and ff_cold (schematic), caught by the faults check
-       in CI. The Lg fault is not written yet and is listed in signoff/pending.
+       in CI. lg_12n (Lg at 12.2 nH in lna.sp), run against a copy at every corner before it was committed:
+       rf.s11_db -3.76, -4.18, -4.39 and -3.35 dB (schematic), caught by the faults check in CI on the
+       extracted cells. See the section on the core model for its effect on the model.
    * - 14
      - Capacitance-only extraction shorts every wire, so it cannot see a difference between M1's and MR's
        source wiring, about 1% of current per ohm.
@@ -121,8 +123,10 @@ the planted faults, worked by hand in the same way.
        fingers, and the 100-sample replica row on a bench of the array alone.
      - Extracted devices: array 736 (660 active and 76 dummy fingers), core 176, replica 300, bias mirror 36,
        resistor pair 45. At tt one rf run took 3 min 55 s and one trim run 2 min 19 s with all five extracted,
-       against 42 s and about 30 s on the schematic. make test takes 24.7 minutes on 8 cores, so the cells are
-       signed off on Magic's extraction, not on the project's own netlist.
+       against 42 s and about 30 s on the schematic. With the model, logic and flow benches added, one run of
+       signoff/emmol.toml took 38.7 minutes, so the array, the core and the replica are now simulated from the
+       project's own netlists (their schematic units with Magic's wiring capacitance, ``extracted`` in
+       signoff/emmol.toml), and one rf run at tt takes 73 s. The design notes compare the two netlists.
    * - 16
      - An overshoot row for one DAC step would measure switch charge, not loop damping.
      - medium
@@ -133,7 +137,8 @@ the planted faults, worked by hand in the same way.
      - A Cex switch tied off cannot fail any row.
      - medium
      - The fault that must move a figure of the model is Lg at 12.2 nH in lna.sp.
-     - Not written yet. It comes with the model and stands in signoff/pending.
+     - lg_12n fails s11 at every corner, and the model bench at tt (drawn cells extracted) reads the
+       model's S21 at 10.22 dB with it against 11.49 dB without, with the transistors at 10.44 and 11.36 dB.
 
 Crossings
 ---------
@@ -206,3 +211,37 @@ Every block works at every crossing and every row holds, except replica_systemat
 against +-0.5%), which is listed in signoff/pending. The same run on the schematic before the drawn cells and
 the retune gave -0.508% there as well, and met every other row.
 
+
+Core model against the transistors
+----------------------------------
+
+The model bench fits the core model at each corner and compares it with the transistors in the same run.
+At tt (``signoff run signoff/emmol.toml``, drawn cells extracted) it gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Figure
+     - Model
+     - Transistors
+     - Run
+   * - S21 at 915 MHz
+     - 11.49 dB
+     - 11.36 dB
+     - model bench, the transistors' S21 from the same run
+   * - S11, worst from 902 to 928 MHz
+     - -11.63 dB
+     - -12.32 dB
+     - model bench and rf bench
+   * - NF at 915 MHz
+     - 2.59 dB
+     - 2.48 dB
+     - model bench and rf bench
+   * - IIP3, tones at 910 and 920 MHz
+     - -12.27 dBm (IM3 slope 17.93 dB)
+     - TWO_TONE_TRANSISTORS
+     - model bench; make two-tone for the transistors
+
+With Lg at 12.2 nH (the lg_12n fault, model bench at tt on a patched copy) the model's S21 falls to
+10.22 dB and the transistors' to 10.44 dB, and the model's S11 rises to -3.91 dB.

@@ -1,0 +1,426 @@
+Emmol 915 MHz low-noise amplifier
+=================================
+
+Emmol is a low-noise amplifier for the 915 MHz receive path of an IEEE 802.15.4 sub-GHz radio, on IHP
+SG13G2 with sg13_lv MOS at 1.2 V. It draws 600 uA in its RF core and about 0.8 mW in all. The RF path is an
+inductively degenerated cascode whose input device carries an extra gate-source capacitor Cex, so that the
+noise match and the 50 ohm input match hold together at that one current (power-constrained simultaneous
+noise and input matching, PCSNIM). At start-up a 5-bit successive-approximation loop sets the core current
+to 60 times the reference current at every corner, and then turns its sense path off.
+
+Key figures at the typical corner (rf and trim benches, drawn cells extracted):
+
+======================================  ===========  ==============
+figure                                  value        limit
+======================================  ===========  ==============
+noise figure at 915 MHz                 2.48 dB      at most 4.0 dB
+gain S21 at 915 MHz                     11.36 dB     at least 8 dB
+input return loss S11, 902 to 928 MHz   -12.32 dB    at most -10 dB
+core current after trim                 593.7 uA     552 to 648 uA
+total supply power after done           0.777 mW     at most 1.6 mW
+done after enable                       9.50 us      at most 20 us
+======================================  ===========  ==============
+
+Block diagram
+-------------
+
+::
+
+     rfin --Cblk--Lg--+------------------------- M1 gate      vdd_rf
+                      |                                         |
+                   Rfeed (rppd)                                Ld
+                      |                                         |
+     iref --> [ DAC 5 bit ] --> bias --+-- MB (cascoded)        +--[ L-match, Cblk ]-- rfout
+                  ^   |                 |                       |
+       code[4:0]  |   | 10 x iref       +-- MR (copy of M1)     M2 (cascode, gate at vdd_rf)
+                  |   v                 |     |                 |
+          [ SAR logic ]  rppd pair <----+-----+  vdd_cal        M1 ==Cex bank== source
+           clk en cmp    R_a  R_b=6R_a                          |
+            done   ^      |    |                               Ls
+                   +--[ StrongARM comparator ]                  |
+                                                               vss
+
+M1 is 32 unit transistors (ten 2 um fingers at 0.13 um each) in a common-centroid array with the replica MR,
+a full copy of M1, and the mirror device MB. The bias mirror holds MB's drain at M1's and drives M1's gate
+through the rppd feed resistor Rfeed. The DAC sets the mirror's current in 32 binary steps of about 2%. The
+comparator weighs the replica's drop across R_a against ten times the reference current across R_b = 6 R_a,
+so the search ends with the core current at 1 x 6 x 10 x iref = 60 iref, whatever the process and
+temperature. Lg, Ls, Ld and the match inductor are lumped models with a Q of 10 at 915 MHz, placed outside
+the drawn cells.
+
+Ports
+-----
+
+=================  =========  =====================================================================
+pin                direction  function
+=================  =========  =====================================================================
+rfin               in         50 ohm RF input, DC blocked on chip
+rfout              out        50 ohm RF output from the L-match, DC blocked on chip
+iref               in         reference current, 10 uA into the pin
+clk                in         1 MHz clock to the logic and the comparator
+en                 in         enable, low holds the logic in reset with the sense path off
+cex0, cex1, cex2   in         static Cex code, hold at 2 (cex1 high, cex0 and cex2 low)
+done               out        calibration done, the sense path is off while it is high
+vdd_rf             supply     RF core, through Ld
+vdd                supply     DAC, bias mirror, input inverters and logic
+vdd_cal            supply     resistor pair, replica and comparator (the sense path)
+vss                ground     one substrate ground
+=================  =========  =====================================================================
+
+The analog top ``lna`` (spice/lna.sp) also brings out code0 to code4, sense_en and cmp toward the logic,
+rtl/sar_cal.sv. spice/sar_cal_cosim.sp runs the logic inside ngspice through d_cosim and Icarus.
+
+Operating conditions
+--------------------
+
+=====================  ===================================================
+condition              range
+=====================  ===================================================
+vdd, vdd_rf, vdd_cal   1.14 to 1.26 V, one value for all three
+temperature            -20 to 85 C
+iref                   10 uA into the pin
+clk                    1 MHz, rail to rail
+source and load        50 ohm
+Cex code               2 at every corner
+=====================  ===================================================
+
+The figures below are given at four corners: tt (typical, 1.20 V, 27 C), ss_hot (slow, 1.14 V, 85 C,
+passives at their worst case), ss_cold (slow, 1.14 V, -20 C, worst case) and ff_cold (fast, 1.26 V, -20 C,
+best case). NF is referred to a 290 K source at every corner.
+
+Start-up and calibration
+------------------------
+
+Bring up the supplies and iref with en low, then raise en. The logic synchronises en over two clock edges,
+turns the sense path on for one settle cycle and then decides the five bits from the most significant one
+down. It changes the code on a rising edge, the comparator decides on the following falling edge, and the
+logic reads that decision on the next rising edge. After the last decision the sense path is turned off,
+and done rises one cycle later, once the bias loop has settled. Done therefore rises exactly nine cycles
+after the first rising edge that samples en high, 9 to 10 us after en at 1 MHz. While sense_en is low the
+DAC adds half a step, so the held current is centred on the target instead of up to a step below it.
+
+Dropping en at any time returns every output to its reset value at once (code 16, sense_en and done low).
+Raise en again to repeat the search. The Cex code is static and is not part of the search.
+
+.. figure:: trim_sequence.png
+
+   Trim sequence at tt (trim bench, drawn cells extracted): the code, the core and sense currents, sense_en
+   and done, with en raised at 1 us.
+
+Results
+-------
+
+Each figure below comes from ``signoff run signoff/emmol.toml``. In every transistor run the five drawn
+cells carry the capacitance of their extracted layouts. The bias mirror and the resistor pair run from
+Magic's extraction, and the input array, the core and the replica from their schematic unit devices with
+every capacitor of their extraction (scripts/wired_netlist.py), because Magic's device for every finger made
+the runs four times longer. The DAC, the comparator and the output match run from their schematics, and
+the inductors are lumped. The netlist column names this as extracted. Model rows come from the Verilog-A
+core model fitted in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 8 8 8 8 10 12
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - bench
+     - netlist
+   * - NF at 915 MHz, 290 K source
+     - at most 4.0 dB
+     - 2.48
+     - 3.03
+     - 2.10
+     - 2.07
+     - rf
+     - extracted
+   * - S21 at 915 MHz
+     - at least 8 dB
+     - 11.36
+     - 9.97
+     - 11.88
+     - 11.80
+     - rf
+     - extracted
+   * - S11, worst from 902 to 928 MHz
+     - at most -10 dB
+     - -12.32
+     - -13.44
+     - -13.11
+     - -11.15
+     - rf
+     - extracted
+   * - stability factor mu, least from 0.1 to 10 GHz
+     - above 1
+     - 1.0004
+     - 1.0004
+     - 1.0004
+     - 1.0004
+     - rf
+     - extracted
+   * - mu, least from 0.5 to 2 GHz
+     -
+     - 1.015
+     - 1.015
+     - 1.015
+     - 1.016
+     - rf
+     - extracted
+   * - core current after trim, uA
+     - 552 to 648
+     - 593.7
+     - 596.1
+     - 591.6
+     - 603.7
+     - trim
+     - extracted
+   * - done after enable, us
+     - at most 20
+     - 9.50
+     - 9.50
+     - 9.50
+     - 9.50
+     - trim
+     - extracted
+   * - sense current after done, uA
+     - at most 1
+     - 0.070
+     - 0.024
+     - 0.008
+     - 0.250
+     - trim
+     - extracted
+   * - total supply power after done, mW
+     - at most 1.6
+     - 0.777
+     -
+     -
+     -
+     - trim
+     - extracted
+   * - gain of a 915 MHz tone after done, dB
+     - at least 8
+     - 11.11
+     - 9.80
+     - 11.71
+     - 11.83
+     - whole
+     - extracted
+   * - core current after a 20 us supply ramp, uA
+     - 552 to 648
+     - 593.7
+     - 596.0
+     - 591.6
+     - 603.7
+     - startup
+     - extracted
+   * - bias loop phase margin, sense path on and off, deg
+     - at least 45
+     - 90.8
+     - 93.7
+     - 84.9
+     - 89.3
+     - bias
+     - extracted
+   * - M1 against the replica at code 16, %
+     - -0.5 to 0.5
+     - -0.10
+     - +0.25
+     - -0.14
+     - -0.37
+     - replica
+     - extracted
+   * - comparator trip point against the balance, %
+     - -0.7 to 0.7
+     - -0.14
+     -
+     - -0.07
+     -
+     - comparator
+     - schematic
+   * - model S21 less the transistors' S21, dB
+     - at most 0.5
+     - 0.13
+     - 0.47
+     - 0.39
+     - 0.35
+     - model
+     - model and extracted
+   * - IIP3 of the model, dBm (stretch)
+     - at least -15
+     - -12.27
+     - -12.29
+     - -11.54
+     - -12.05
+     - model
+     - model
+   * - NF less the fitted NFmin, dB (stretch)
+     - at most 0.3
+     - 0.14
+     -
+     -
+     -
+     - noisefit
+     - extracted
+
+The 20-sample mismatch run of the trim bench at tt gives core currents from 579.8 to 620.6 uA.
+Over 100 samples of the array bench at tt, M1 against the replica spreads by a sigma of 1.61% (drawn
+cells extracted).
+
+.. figure:: rf_sparameters.png
+
+   S21 and S11 against frequency at the trimmed code, at the four corners (rf bench, drawn cells extracted).
+
+.. figure:: rf_noise_figure.png
+
+   NF against frequency from a 290 K, 50 ohm source, at the four corners (rf bench, drawn cells extracted).
+
+Noise parameters
+----------------
+
+The noisefit bench sweeps the source impedance over ten points at 915 MHz and fits the noise parameters
+with emmol/noisefit.py. At tt (drawn cells extracted) NFmin is 2.34 dB at Zopt = 72.2 + j15.9 ohm with Rn = 20.2
+ohm, and the NF at 50 ohm lies 0.14 dB above NFmin, which shows the noise match at the core's one current.
+
+.. figure:: noise_circles.png
+
+   NF at the ten source impedances and circles of constant NF from the fitted parameters, at tt (noisefit
+   bench, drawn cells extracted).
+
+Core model
+----------
+
+model/emmol_core.va models M1, M2 and the Cex bank for system simulation. Its equations and fit are given
+in the Core model document (doc/model.rst). The model bench fits it at each corner at the trimmed bias and
+compares it with the transistors in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - model bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ct, pF
+     - 1.586
+     - 1.619
+     - 1.669
+     - 1.557
+   * - rg, ohm
+     - 8.50
+     - 9.02
+     - 7.62
+     - 8.29
+   * - gm1, mS
+     - 13.14
+     - 11.87
+     - 14.87
+     - 14.44
+   * - gm3, A/V^3
+     - 0.509
+     - 0.423
+     - 0.489
+     - 0.588
+   * - en, nV/sqrt(Hz)
+     - 0.915
+     - 1.050
+     - 0.807
+     - 0.807
+   * - cout, fF
+     - 261.7
+     - 264.6
+     - 253.5
+     - 259.9
+   * - gout, uS
+     - 46.7
+     - 60.3
+     - 24.0
+     - 33.5
+   * - model S21 at 915 MHz, dB
+     - 11.49
+     - 10.43
+     - 12.27
+     - 11.45
+   * - transistors' S21 at 915 MHz, dB
+     - 11.36
+     - 9.97
+     - 11.88
+     - 11.80
+   * - model S11, worst from 902 to 928 MHz, dB
+     - -11.63
+     - -11.43
+     - -11.97
+     - -11.78
+   * - model NF at 915 MHz, dB
+     - 2.59
+     - 3.19
+     - 2.25
+     - 2.14
+   * - model IIP3, dBm
+     - -12.27
+     - -12.29
+     - -11.54
+     - -12.05
+   * - IM3 slope over 6 dB of input, dB
+     - 17.93
+     - 17.96
+     - 17.95
+     - 17.92
+
+The model's S21 lies within 0.5 dB of the transistors' at every corner, and within 0.13 dB at tt. Its
+NF reads 0.07 to 0.16 dB above the transistors', because its one noise source lacks M1's induced gate
+noise and its correlation. Its S11 differs from the transistors' by up to 2 dB, because the model has no
+reverse transmission and keeps gm1 real, so take the input match from the transistor figures above. IIP3
+comes from a two-tone run of the model at -42 and -36 dBm for each tone, which the bench accepts only
+when IM3 rises by 18 +- 1 dB between them. The same two-tone on the whole extracted circuit at tt
+(``make two-tone``, outside CI) gives TWO_TONE_DATASHEET.
+
+Calibration logic
+-----------------
+
+rtl/sar_cal.sv is synthesisable SystemVerilog. Its self-checking testbench (tb/sar_cal_tb.sv, logic bench)
+runs every trim target and half a step either side around a model of the DAC and comparator, drops en
+after each edge of a search, and checks from power-up that no output is unknown after reset or while en is
+low. It reports no failed check and no unknown output (logic bench).
+
+The logic is placed and routed by the kit's stock OpenROAD flow (flow bench, flow/config.mk) in a
+150.7 um by 151.2 um block, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5%
+derate. The routed block has a worst setup slack of 48.9 ns and a worst hold slack of 0.10 ns over both
+corners, with no detailed-route violation (flow bench).
+
+Layout
+------
+
+=================  ==========  ==================================================================
+cell               area, um2   contents
+=================  ==========  ==================================================================
+lna_input_array    4047.8      M1 and MR (32 units each), MB (2 units) about one centroid, dummies
+lna_core           3683.3      cascode M2, Cex bank and switches, cascode gate bypass
+lna_bias_mirror    4198.4      MB's cascode copy, level shift, gate drive, start-up sink, Rfeed
+lna_replica        2165.9      MR's cascode and source resistor
+lna_rppd_pair      1440.0      R_a and R_b in one row with dummies, PMOS header
+=================  ==========  ==================================================================
+
+.. figure:: lna_input_array.png
+
+   The input array. M1's and the replica's units are interleaved about one centroid, with MB's two units at
+   its centre and a ring of dummies. The layout script checks that the three centroids agree and that M1's
+   and the replica's source paths (0.358 and 0.349 ohm) differ by less than 0.3 ohm.
+
+What is not covered
+-------------------
+
+The DAC, the comparator and the output match are not drawn, so their rows are met on their schematics with
+estimated wire loads. Extraction is capacitance only, and the inductors are ideal Q = 10 models with no
+substrate coupling. On Magic's netlist of every finger the rf bench reads 0.5 dB less S21 and 0.8 dB more
+return loss at tt (S11 -13.09 dB) than on the unit devices that CI uses, because the transistor model adds
+some capacitance once for each device. Both netlists meet every row. At the crossing of the slow process at 85 C and 1.14 V with best-case passives, the
+replica's systematic error is -0.508% against +-0.5% (replica bench, drawn cells extracted, outside CI), so
+that case is listed as unmet in signoff/pending. ngspice has no periodic noise analysis, so the noise of
+the clocked sense path is not simulated; it is off after done.

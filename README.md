@@ -30,35 +30,37 @@ replica, the reference sink and the comparator are off.
 
 ## Results
 
-The input array, the core, the replica, the bias mirror and the resistor pair are drawn (layout/), and every
-bench simulates them from their extracted layouts (capacitance only). The DAC, the comparator and the output
-match are not drawn and run from their schematics, and Lg, Ls, Ld and the match inductor are lumped models
-with a Q of 10 at 915 MHz. signoff prints these rows as met on the schematic, because some of the blocks in
-each run are schematics. The figures below are from `signoff run signoff/emmol.toml`, with the trimmed code
-found by each bench (code 16 or 17 at every corner).
+The figures below follow the datasheet (doc/datasheet.rst), which also gives the noise parameters, the
+fitted model at every corner and the plots. They are from `signoff run signoff/emmol.toml`. The five drawn
+cells (layout/) carry the capacitance of their extracted layouts: the bias mirror and the resistor pair run
+from Magic's extraction, and the input array, the core and the replica from their schematic unit devices
+with that capacitance (scripts/wired_netlist.py). The DAC, the comparator and the output match are not drawn
+and run from their schematics, and Lg, Ls, Ld and the match inductor are lumped models with a Q of 10 at
+915 MHz. signoff prints these rows as met on the schematic, because some blocks in each run are schematics.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| NF at 915 MHz, 290 K source | at most 4.0 dB | 2.78 | 3.35 | 2.42 | 2.37 | rf |
-| S21 at 915 MHz | at least 8 dB | 10.86 | 9.29 | 11.31 | 11.47 | rf |
-| S11, worst from 902 to 928 MHz | at most -10 dB | -13.09 | -13.57 | -12.63 | -12.10 | rf |
+| NF at 915 MHz, 290 K source (dB) | at most 4.0 | 2.48 | 3.03 | 2.10 | 2.07 | rf |
+| S21 at 915 MHz (dB) | at least 8 | 11.36 | 9.97 | 11.88 | 11.80 | rf |
+| S11, worst from 902 to 928 MHz (dB) | at most -10 | -12.32 | -13.44 | -13.11 | -11.15 | rf |
 | stability factor mu, least from 0.1 to 10 GHz | above 1 | 1.0004 | 1.0004 | 1.0004 | 1.0004 | rf |
-| mu, least from 0.5 to 2 GHz | | 1.015 | 1.015 | 1.014 | 1.016 | rf |
-| core current after trim | 552 to 648 uA | 593.7 | 596.1 | 591.6 | 603.7 | trim |
-| done after enable | at most 20 us | 9.50 | 9.50 | 9.50 | 9.50 | trim |
-| sense current after done | below 1 uA | 0.070 | 0.023 | 0.008 | 0.247 | trim |
-| total supply power after done | at most 1.6 mW | 0.777 | | | | trim |
-| gain of a 915 MHz tone after done | at least 8 dB | 10.59 | 9.11 | 11.12 | 11.48 | whole |
-| core current after a 20 us supply ramp | 552 to 648 uA | 593.7 | 596.0 | 591.6 | 603.7 | startup |
-| bias loop phase margin, sense path on and off | at least 45 deg | 91.0 | 93.9 | 85.1 | 89.4 | bias |
-| NF less the fitted NFmin (stretch) | at most 0.3 dB | 0.10 | | | | noisefit |
+| core current after trim (uA) | 552 to 648 | 593.7 | 596.1 | 591.6 | 603.7 | trim |
+| done after enable (us) | at most 20 | 9.50 | 9.50 | 9.50 | 9.50 | trim |
+| sense current after done (uA) | below 1 | 0.070 | 0.024 | 0.008 | 0.250 | trim |
+| total supply power after done (mW) | at most 1.6 | 0.777 | | | | trim |
+| gain of a 915 MHz tone after done (dB) | at least 8 | 11.11 | 9.80 | 11.71 | 11.83 | whole |
+| core current after a 20 us supply ramp (uA) | 552 to 648 | 593.7 | 596.0 | 591.6 | 603.7 | startup |
+| bias loop phase margin, sense path on and off (deg) | at least 45 | 90.8 | 93.7 | 84.9 | 89.3 | bias |
+| model S21 less the transistors' S21 (dB) | at most 0.5 at tt | 0.13 | 0.47 | 0.39 | 0.35 | model |
+| model IIP3 (dBm, stretch) | at least -15 | -12.27 | -12.29 | -11.54 | -12.05 | model |
+| NF less the fitted NFmin (dB, stretch) | at most 0.3 | 0.14 | | | | noisefit |
 
-mu's least value over 0.1 to 10 GHz lies at 10 GHz at every corner, where it is 1/abs(S22) of the output
-match. The 20-sample mismatch run of the trim bench at tt gives core currents from 584.4 to 619.3 uA, with a
-sigma of 9.8 uA. Over 100 samples of the array bench at tt, M1 against the replica spreads by a sigma of
-1.46% (1.61% with the array's schematic). The noise-parameter fit at tt gives an NFmin of 2.68 dB at
-Zopt = 70.4 + j11.3 ohm and Rn = 20.3 ohm. Rows that are not met or not built yet are listed in
-signoff/pending, with their reasons.
+The 20-sample mismatch run of the trim bench at tt gives core currents from 579.8 to 620.6 uA. Over 100
+samples of the array bench at tt, M1 against the replica spreads by a sigma of 1.61%. The noise-parameter
+fit at tt gives an NFmin of 2.34 dB at Zopt = 72.2 + j15.9 ohm and Rn = 20.2 ohm. The logic bench reports
+no failed check and no unknown output, and the routed logic has 48.9 ns of setup slack and 0.10 ns of hold
+slack at the slow and fast corners with a 5% derate, with no route violation. Rows that are not met are
+listed in signoff/pending, with their reasons.
 
 ![Input array layout](doc/lna_input_array.png)
 
@@ -96,26 +98,32 @@ centred on the target rather than up to one step below it.
 
 ## Tools
 
-The project needs these tools on PATH: ngspice 45 with the d_cosim code model and its Icarus shim, Icarus
-Verilog, Yosys with read_slang, KLayout with its Python module, Magic and Netgen (run by signoff), Python 3.11
-with NumPy and pytest, GNU make, and IHP SG13G2 under
-`$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this workplace. Its last line is
-its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in signoff/pending.
+The project needs these tools on PATH: ngspice 45 with the d_cosim code model and its Icarus shim, OpenVAF,
+Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with
+its Python module, Magic and Netgen (run by signoff), Python 3.11 with NumPy, pytest and matplotlib, GNU
+make, and IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this
+workplace. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
 | `make` | compiles the logic and runs the whole bench at tt (trim, then a 915 MHz tone), printing its table |
-| `make test` | runs pytest, draws the cells, then `signoff run` on each configuration in signoff/ |
+| `make test` | runs pytest, draws the cells, then `signoff run` on each configuration in signoff/, then `make plots` |
+| `make model` | compiles model/emmol_core.va with OpenVAF into build/model/ |
+| `make netlists` | writes build/netlists/ for the input array, the core and the replica: their schematic units with the capacitance of their extracted layouts |
+| `make plots` | draws the datasheet's plots into doc/ from the runs of the last `signoff run signoff/emmol.toml` |
 | `make rtl` | compiles rtl/ for d_cosim into build/rtl/ |
 | `make layout` | draws the five leaf cells into build/gds/ with the kit's PCells (`CELLS=...` for some) |
 | `make synth` | synthesises rtl/sar_cal.sv with Yosys as a check |
+| `make logic` | runs the logic's self-checking testbench in Icarus and prints its two counts |
+| `make flow` | places and routes the logic through the kit's stock OpenROAD flow into build/flow/ and prints its four figures |
 | `make target-steps` | outside CI: the trim bench at tt with its target raised across one DAC step in fifths, printing the trim residue |
 | `make tone-steps` | outside CI: the whole bench at tt against a run with half its time step while the tone runs |
 | `make crossings` | outside CI: the comparator, replica, bias, trim and rf benches at the crossing corners |
 | `make trim-codes` | outside CI: the trim bench over 100 mismatch samples at tt, printing the trimmed codes |
+| `make two-tone` | outside CI: the model bench's two-tone run on the whole circuit at tt, printing the transistors' IIP3 |
 | `signoff sim signoff/emmol.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
 `.ci/run` installs what the checks use, runs `make test` and prints signoff/pending.
@@ -124,7 +132,8 @@ in signoff/pending.
 
 | bench | kind | what it does | figures |
 | --- | --- | --- | --- |
-| rf | command | trim search by settled transients with the code pins driven, then S-parameters and noise at the trimmed code with the sense path off | nf_db, s21_db, s11_db (worst from 902 to 928 MHz), mu_min (0.1 to 10 GHz) |
+| rf | command | trim search by settled transients with the code pins driven, then S-parameters and noise at the trimmed code with the sense path off, and their sweeps for the plots | nf_db, s21_db, s11_db (worst from 902 to 928 MHz), mu_min (0.1 to 10 GHz) |
+| model | command | the same trim search, a block run of the core at the trimmed bias, the fit of model/emmol_core.va, then S-parameters, noise and a two-tone of the model with the lumped network | s21_error_db, s21_db, nf_db, iip3_dbm, im3_slope_db and the fitted parameters |
 | trim | deck | the whole circuit with its logic, from enable to 1 us after done | done_us, core_ua, sense_ua, sense_trial_ua, power_mw |
 | whole | deck | the same, then 100 cycles of a -40 dBm tone at 915 MHz | gain_db |
 | noisefit | command | NF at ten source impedances at 915 MHz, fitted by emmol/noisefit.py | nfmin_db, nf_gap_db, zopt_re, zopt_im, rn_ohm |
@@ -134,9 +143,12 @@ in signoff/pending.
 | startup | deck | the whole circuit with its logic, supplies and iref ramped from zero over 20 us, en 5 us later | core_ua, done_us |
 | rules | command | layout/rules.py on every drawn cell: LU.b and the spacing beside wide metal | lu_b_violations, wide_spacing_violations |
 | comparator | deck | the comparator through the real resistor pair, with the replica current ramped across the balance | trip_error_pct |
+| logic | command, no corners | tb/sar_cal_tb.sv in Icarus: every trim target around a model of the DAC and comparator, en dropped after each edge of a search, and a reset test from power-up | failures, unknown_outputs |
+| flow | command, no corners | benches/flow.py: the logic through the stock OpenROAD flow with flow/config.mk, timed at the slow and fast corners with a 5% derate in the routed session | setup_slack_ns, hold_slack_ns (worst of both corners), derate_pct (read back from the session's constraints), route_violations |
 
-NF is referred to a 290 K source at every corner: the source resistor is held at 16.85 C and the 50 ohm load
-is noiseless. Supply currents are printed as delivered current, positive out of the supply.
+NF is referred to a 290 K source at every corner: the source resistor carries dtemp, the offset from the
+corner's temperature to 290 K, and the 50 ohm load is noiseless. Supply currents are printed as delivered
+current, positive out of the supply.
 
 ## Layout of the repository
 
@@ -146,8 +158,12 @@ is noiseless. Supply currents are printed as delivered current, positive out of 
 | layout/ | the drawing script of the five drawn cells, the rule script and the picture script |
 | faults/ | planted faults, each a patch that signoff applies to a copy |
 | rtl/ | the calibration logic and its co-simulation wrapper |
+| tb/ | the calibration logic's self-checking testbench |
+| flow/ | the OpenROAD flow's design configuration, constraints and step scripts for the logic |
 | benches/ | the benches that signoff runs |
-| emmol/ | Python product code: the noise-parameter fit and the shared steps of the command benches |
+| emmol/ | Python product code: the noise-parameter fit, the core model's fit and the shared steps of the command benches |
+| model/ | the Verilog-A core model for OpenVAF |
+| scripts/ | the wired netlists of three drawn cells, the datasheet's plots and the recorded runs outside CI |
 | tests/ | pytest tests; tests/cases/ holds the inputs that the project writes |
 | signoff/ | emmol.toml for the whole circuit, one configuration for each drawn cell (its DRC, LVS and own bench), the locked limits and the pending list |
-| doc/ | the design review and the design notes |
+| doc/ | the datasheet, the core model's description, the design review, the design notes and the plots |
