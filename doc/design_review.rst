@@ -240,8 +240,17 @@ At tt (``signoff run signoff/emmol.toml``, drawn cells extracted) it gives:
      - model bench and rf bench
    * - IIP3, tones at 910 and 920 MHz
      - -12.27 dBm (IM3 slope 17.93 dB)
-     - TWO_TONE_TRANSISTORS
+     - -11.46 dBm (IM3 slope 17.78 dB)
      - model bench; make two-tone for the transistors
 
 With Lg at 12.2 nH (the lg_12n fault, model bench at tt on a patched copy) the model's S21 falls to
-10.22 dB and the transistors' to 10.44 dB, and the model's S11 rises to -3.91 dB.
+10.22 dB and the transistors' to 10.44 dB, and the model's S11 rises to -3.91 dB. On Magic's netlist of
+every finger (the run kept in the design notes) the model bench at tt gave 11.14 dB against the
+transistors' 10.86 dB, a difference of 0.28 dB, and an IIP3 of -12.03 dBm, and make two-tone gave the
+transistors an IIP3 of -11.25 dBm with IM3 rising 17.82 dB.
+
+The transistors' two-tone (make two-tone, outside CI) is the model bench's run on the whole circuit at its
+trimmed code, started from the settled bias, with the same tones, levels, step and window. It took 18
+minutes on one core. Its IM3 rises 17.78 dB for 6 dB of input, inside the 18 +- 1 dB that the bench
+requires, and the model's IIP3 lies 0.8 dB below the transistors'. The model has no square term, which
+also makes IM3 through Ls, but no run here separates that share from the rest of the difference.

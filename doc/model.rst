@@ -89,3 +89,15 @@ model's S11 differs from the transistors' (see Results). It has no square term, 
 rise of the core current under a large signal nor the IM3 that the square term makes through Ls. Its
 noise is one white source, so the induced gate noise of M1 and its correlation with the drain noise are
 lost.
+
+Results
+-------
+
+At tt the model bench (``signoff run signoff/emmol.toml``, drawn cells extracted) fits ct = 1.586 pF,
+rg = 8.50 ohm, gm1 = 13.14 mS, gm3 = 0.509 A/V^3, en = 0.915 nV/sqrt(Hz), cout = 261.7 fF and
+gout = 46.7 uS. The model's S21 at 915 MHz is 11.49 dB against the transistors' 11.36 dB, a difference of
+0.13 dB against the 0.5 dB that the specification allows. Its worst S11 in band is -11.63 dB against the
+transistors' -12.32 dB, its NF 2.59 dB against 2.48 dB, and its IIP3 -12.27 dBm with IM3 rising 17.93 dB
+for 6 dB of input. The datasheet lists the fit and the figures at every corner. Across the four corners the
+S21 difference is at most 0.47 dB (ss_hot), and the model's S11 differs from the transistors' by up to
+2 dB.

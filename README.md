@@ -93,8 +93,9 @@ After en rises, the logic synchronises it over two clock edges and then turns th
 later the search starts with the most significant bit. The logic changes the code on a rising edge, the
 comparator decides on the following falling edge, and the logic reads that decision on the next rising edge.
 After the fifth decision the sense path is turned off, and done rises one cycle later, once the bias loop has
-settled. Done rises 9.5 us after en. While sense_en is low, the DAC adds half a step, so the held current is
-centred on the target rather than up to one step below it.
+settled. Done rises nine cycles after the first rising edge that samples en high, 9.5 us after en in the
+benches, where en rises half a period before an edge. While sense_en is low, the DAC adds half a step, so
+the held current is centred on the target rather than up to one step below it.
 
 ## Tools
 
