@@ -283,8 +283,9 @@ Noise parameters
 ----------------
 
 The noisefit bench sweeps the source impedance over ten points at 915 MHz and fits the noise parameters
-with emmol/noisefit.py. At tt (drawn cells extracted) NFmin is 2.34 dB at Zopt = 72.2 + j15.9 ohm with Rn = 20.2
-ohm, and the NF at 50 ohm lies 0.14 dB above NFmin, which shows the noise match at the core's one current.
+with emmol/noisefit.py. At tt (drawn cells extracted) NFmin is 2.34 dB at Zopt = 72.2 + j15.9 ohm with
+Rn = 20.2 ohm, and the NF at 50 ohm lies 0.14 dB above NFmin, which shows the noise match at the core's one
+current.
 
 .. figure:: noise_circles.png
 
