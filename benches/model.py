@@ -7,9 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from emmol.lna_bench import (BAND_HZ, BOLTZMANN, CEX_CODE, F0_HZ, SOURCE_OHM, T0_KELVIN, BenchError,
-                             circuit, environment, nodesets, require, settle, simulate, small_signal, source_resistor,
-                             trim_search)
+from emmol.lna_bench import (BAND_HZ, F0_HZ, PORTS, SOURCE_OHM, BenchError, cex_sources, circuit, environment,
+                             nodesets, read_table, require, settle, simulate, small_signal, source_resistor,
+                             spot_noise_lines, trim_search)
 from emmol.model_fit import (FitError, block_deck, fit_core, instance_lines, intercept, read_block_run, run_block,
                              tone_amplitudes, two_tone_window)
 
@@ -61,9 +61,7 @@ def core_block(env, state):
     driven = {"g", "s", "d", "vss", "vdd_rf", "cex0", "cex1", "cex2"}
     internal = {"x"}
     held = {net: settled(net) for net in sorted(nets - driven - internal)}
-    supplies = ["vss vss 0 0", "vrf vdd_rf 0 {vdd}"]
-    for bit in range(3):
-        supplies.append(f"vcex{bit} cex{bit} 0 {'{vdd}' if CEX_CODE >> bit & 1 else 0}")
+    supplies = ["vss vss 0 0", "vrf vdd_rf 0 {vdd}"] + cex_sources("{vdd}")
 
     gate_v, source_v, drain_v = settled("g"), settled("s"), settled("d")
     deck = block_deck("Emmol core block", [env["header"], env["netlist"]], lines + supplies,
@@ -91,10 +89,7 @@ def model_circuit(env, parameters):
 
 
 def model_sparameters(env, parameters):
-    lines = model_circuit(env, parameters) + [
-        "vport1 rfin 0 dc 0 ac 1 portnum 1 z0=50",
-        "vport2 rfout 0 dc 0 ac 0 portnum 2 z0=50",
-    ]
+    lines = model_circuit(env, parameters) + PORTS
     control = [
         f"sp lin 27 {BAND_HZ[0]} {BAND_HZ[1]}",
         "let s11 = db(s_1_1)",
@@ -111,17 +106,8 @@ def model_noise(env, parameters):
         source_resistor(env, "rsource", "source", "rfin", SOURCE_OHM),
         f"rload rfout 0 {SOURCE_OHM} noisy=0",
     ]
-    control = [
-        "op",
-        f"ac lin 1 {F0_HZ} {F0_HZ}",
-        "let gain = abs(v(rfout))",
-        f"noise v(rfout) vsource lin 1 {F0_HZ} {F0_HZ}",
-        "let output_noise = onoise_spectrum",
-        f"let source_noise = sqrt(4*{BOLTZMANN}*{T0_KELVIN}*{SOURCE_OHM})*ac1.gain",
-        "let nf = 20*log10(output_noise/source_noise)",
-        'echo "model_nf_db = $&nf"',
-    ]
-    return require(simulate(env, "model_noise", lines, control), ("model_nf_db",), "model_noise")
+    control = ["op"] + spot_noise_lines(SOURCE_OHM)
+    return require(simulate(env, "model_noise", lines, control), ("noise_nf_db",), "model_noise")
 
 
 def two_tone(env, circuit_lines, level_dbm, name):
@@ -138,16 +124,15 @@ def two_tone(env, circuit_lines, level_dbm, name):
     control = [
         "save v(rfout)",
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
         f"wrdata {name}.txt v(rfout)",
     ]
+    (env["folder"] / f"{name}.txt").unlink(missing_ok=True)
     simulate(env, name, lines, control)
-    rows = [line.split() for line in (env["folder"] / f"{name}.txt").read_text().splitlines() if line.strip()]
-    try:
-        time = [float(row[0]) for row in rows]
-        voltage = [float(row[1]) for row in rows]
-    except (IndexError, ValueError):
-        raise BenchError(f"{name}.txt is not a table of time and voltage") from None
-    return intercept(level_dbm, tone_amplitudes(time, voltage, TONES_HZ + PRODUCTS_HZ, start, stop))
+    table = read_table(env["folder"] / f"{name}.txt", ("time", "v(rfout)"))
+    return intercept(level_dbm, tone_amplitudes(table["time"], table["v(rfout)"], TONES_HZ + PRODUCTS_HZ,
+                                                start, stop))
 
 
 def intercept_runs(env, circuit_lines, prefix):
@@ -216,7 +201,7 @@ def main():
     print(f"s21_db = {sparam['s21_f0']:.4f}")
     print(f"s21_error_db = {abs(sparam['s21_f0'] - transistors['s21_f0']):.4f}")
     print(f"s11_db = {sparam['s11_worst']:.4f}")
-    print(f"nf_db = {noise['model_nf_db']:.4f}")
+    print(f"nf_db = {noise['noise_nf_db']:.4f}")
     print(f"im3_slope_db = {slope:.3f}")
     print(f"tone_step_ps = {two_tone_window(TONES_HZ)[2] * 1e12:.3f}")
     check_slope(slope, "model")

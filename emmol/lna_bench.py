@@ -61,9 +61,7 @@ def circuit(env, code, sense_on, ramp=False):
     for bit in range(BITS):
         level = supply if code >> bit & 1 else "0"
         lines.append(f"vcode{bit} code{bit} 0 {level}")
-    for bit in range(3):
-        level = supply if CEX_CODE >> bit & 1 else "0"
-        lines.append(f"vcex{bit} cex{bit} 0 {level}")
+    lines += cex_sources(supply)
     # raise sense_en only after start-up, as the logic does, because the DAC tracks its reference while
     # sense_en is low and holds it while high
     if sense_on:
@@ -79,21 +77,28 @@ def circuit(env, code, sense_on, ramp=False):
     return lines
 
 
-def simulate(env, name, lines, control):
-    deck = env["folder"] / f"{name}.sp"
-    deck.write_text(
-        f"{name}\n" + "\n".join(lines) + "\n.control\nset num_threads=1\n"
-        + "\n".join(control) + "\n.endc\n.end\n"
-    )
+def cex_sources(level):
+    """Sources that hold the Cex pins at the held code, a high bit at the given level."""
+    return [f"vcex{bit} cex{bit} 0 {level if CEX_CODE >> bit & 1 else '0'}" for bit in range(3)]
+
+
+def run_deck(folder, name, text):
+    """Run a whole deck in batch in folder, keep its log, and return what it printed."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
     print(f"bench: running {deck.name}", file=sys.stderr, flush=True)
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=env["folder"], capture_output=True, text=True
-    )
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    (env["folder"] / f"{name}.log").write_text(output)
+    (Path(folder) / f"{name}.log").write_text(output)
     if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
         raise BenchError(f"ngspice failed in {deck.name}; see {name}.log")
-    return {key: float(value) for key, value in FIGURE.findall(result.stdout)}
+    return result.stdout
+
+
+def simulate(env, name, lines, control):
+    text = (f"{name}\n" + "\n".join(lines) + "\n.control\nset num_threads=1\n"
+            + "\n".join(control) + "\n.endc\n.end\n")
+    return {key: float(value) for key, value in FIGURE.findall(run_deck(env["folder"], name, text))}
 
 
 def require(figures, keys, name):
@@ -304,17 +309,25 @@ def noise_figure(env, code, state, impedance=complex(SOURCE_OHM, 0.0), name="noi
         lines.append("rdcpath rfin 0 1e9 noisy=0")
     else:
         lines.append("vshort reactance rfin 0")
-    control = [
+    return idle_run(env, name, code, state, lines, spot_noise_lines(impedance.real), ("noise_nf_db",))
+
+
+def spot_noise_lines(source_ohm):
+    """Control lines that print NF at 915 MHz, from vsource behind source_ohm to v(rfout).
+
+    The deck must hold the source resistor at 290 K and mark the load noisy=0, and run nothing before
+    them but an operating point.
+    """
+    return [
         f"ac lin 1 {F0_HZ} {F0_HZ}",
         f"noise v(rfout) vsource lin 1 {F0_HZ} {F0_HZ}",
         "let output_noise = noise1.onoise_spectrum",
         "let gain = abs(ac1.v(rfout))",
-        f"let source_noise = sqrt(4*{BOLTZMANN}*{T0_KELVIN}*{impedance.real})*gain",
+        f"let source_noise = sqrt(4*{BOLTZMANN}*{T0_KELVIN}*{source_ohm})*gain",
         "let nf = 20*log10(output_noise/source_noise)",
         'echo "noise_nf_db = $&nf"',
         'echo "noise_gain = $&gain"',
     ]
-    return idle_run(env, name, code, state, lines, control, ("noise_nf_db",))
 
 
 def sparameter_lines(file, sweep=SPARAMETER_SWEEP_HZ):

@@ -1,16 +1,13 @@
 """Core model fit"""
 
 import math
-import re
-import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*|nan|inf)\b", re.M)
+from emmol.lna_bench import FIGURE, BenchError, run_deck
+
 SWEEP_MV = 40.0
 SWEEP_STEP_MV = 2.0
 POLYNOMIAL_ORDER = 5
@@ -122,22 +119,17 @@ def block_deck(title, includes, instances, gate_v, source_v, drain_v, held, freq
 def run_block(folder, name, deck):
     """Run a block deck in folder and return its figures and the gate sweep's text."""
     folder = Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
     sweep = folder / "sweep.txt"
-    if sweep.exists():
-        sweep.unlink()
-    print(f"model: running {path.name}", file=sys.stderr, flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
-        raise FitError(f"ngspice failed in {path.name}; see {name}.log")
+    sweep.unlink(missing_ok=True)
+    try:
+        output = run_deck(folder, name, deck)
+    except BenchError as error:
+        raise FitError(str(error)) from None
     if not sweep.exists():
-        raise FitError(f"{path.name} wrote no gate sweep")
+        raise FitError(f"{name}.sp wrote no gate sweep")
     renamed = folder / f"{name}_sweep.txt"
     sweep.replace(renamed)
-    return result.stdout, renamed.read_text()
+    return output, renamed.read_text()
 
 
 def read_block_run(output, sweep_text, frequency, gate_v, source_v, drain_v):
