@@ -2,8 +2,12 @@
 """Schematic devices with the extracted wiring capacitance"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
+
+
+MOS_MODEL = re.compile(r"sg13_(lv|hv)_(nmos|pmos)")
 
 
 class NetlistError(RuntimeError):
@@ -47,6 +51,15 @@ def instance_nets(line):
     return fields[:-1]
 
 
+def post_layout(line):
+    """A MOS instance at the kit's post-layout setting, which leaves the gate's wiring to the extraction."""
+    fields = line.split()
+    if not any(MOS_MODEL.fullmatch(field) for field in fields[1:]):
+        return line
+    kept = [field for field in fields if not field.lower().startswith("pre_layout=")]
+    return " ".join(kept + ["pre_layout=0"])
+
+
 def wired_netlist(cell, schematic, extracted):
     """The schematic's subcircuit with every capacitor of the extraction that joins two of its nets."""
     pins, devices = read_subckt(schematic, cell)
@@ -59,6 +72,7 @@ def wired_netlist(cell, schematic, extracted):
         if not line.lower().startswith("x"):
             raise NetlistError(f"{schematic}: {line.split()[0]} is not a subcircuit instance")
         nets.update(instance_nets(line))
+    devices = [post_layout(line) for line in devices]
 
     kept, dropped = [], []
     total = 0.0
@@ -91,6 +105,7 @@ def main():
     except (NetlistError, OSError, ValueError) as error:
         sys.exit(f"wired_netlist: {error}")
 
+    # MOS devices are written at pre_layout=0, as Magic writes them.
     # Capacitors on nets that the schematic does not name (inside a resistor chain) are left out and
     # counted, because the schematic has no node to hang them on.
     lines = [
