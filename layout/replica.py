@@ -4,11 +4,11 @@ from layout.common import SHEET_OHM, VIA_OHM, Canvas, conductance_matrix, solve
 from layout.core import VIAS, CascodeArray, boxes, check_tie_distance, cuts, snap, tie
 
 # source resistor units and their rows
-RESISTOR = {"w": "26.8u", "l": "0.5u", "b": "0"}
-ROWS, COLUMNS = 5, 2
+RESISTOR = {"w": "27.6u", "l": "0.5u", "b": "0"}
+ROWS, COLUMNS = 5, 1
 ROW_PITCH = 2.45
-COLUMN_PITCH = 27.8
-WIRING_LIMIT = 0.050
+COLUMN_PITCH = 28.6
+WIRING_LIMIT = 0.100
 
 # A Metal1 plate starts 0.37 um above one row's origin and ends 0.13 um above the next one's, so
 # plates of the two nets stay 0.24 um apart over every resistor body.

@@ -6,13 +6,14 @@
 * input DC block and gate inductor
 * 10 pF is -17 ohm at 915 MHz, absorbed into Lg
 xcblk rfin g1 cap_cmim w=81.6u l=81.6u
-xlg g1 g ind_q10 l=20n
+xlg g1 g ind_q10 l=22n
 
 * matched input array, RF core and its lumped inductors
-* Ls of 1.3 nH sets part of Re(Zin), the rest of 50 ohm is Lg's loss and M1's own gate resistance
+* Ls of 2.6 nH lifts Re(Zin) to about 44 ohm with Lg's loss and M1's gate resistance. Lg is centred
+* between M1's two gate-capacitance views, post-layout and with the kit's pre-layout allowance.
 xarray g x s bias rdrain rsource bdrain_array bsource vss lna_input_array
 xcore g s d x vdd_rf cex0 cex1 cex2 vss lna_core
-xls s vss ind_q10 l=1.3n
+xls s vss ind_q10 l=2.6n
 xld vdd_rf d ind_q10 l=38n
 xmatch d rfout vss lna_output_match
 
