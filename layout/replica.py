@@ -4,7 +4,7 @@ from layout.common import SHEET_OHM, VIA_OHM, Canvas, conductance_matrix, solve
 from layout.core import VIAS, CascodeArray, boxes, check_tie_distance, cuts, snap, tie
 
 # source resistor units and their rows
-RESISTOR = {"w": "27.6u", "l": "0.5u", "b": "0"}
+RESISTOR = {"w": "25.0u", "l": "0.5u", "b": "0"}
 ROWS, COLUMNS = 5, 1
 ROW_PITCH = 2.45
 COLUMN_PITCH = 28.6

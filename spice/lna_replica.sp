@@ -37,13 +37,13 @@ xmc27 a vcas drain vss sg13_lv_nmos w=20u l=0.25u ng=10
 xmc28 a vcas drain vss sg13_lv_nmos w=20u l=0.25u ng=10
 
 * source degeneration
-* Five units in parallel and their 91 mohm of drawn wiring give 1.540 ohm at tt, the DC resistance of Ls
-* (1.495 ohm) plus M1's drawn link to it. They are rppd, with a low temperature coefficient, because the
-* model of Ls keeps that resistance fixed over temperature.
-xrs1 source vss vss rppd w=27.6u l=0.5u b=0
-xrs2 source vss vss rppd w=27.6u l=0.5u b=0
-xrs3 source vss vss rppd w=27.6u l=0.5u b=0
-xrs4 source vss vss rppd w=27.6u l=0.5u b=0
-xrs5 source vss vss rppd w=27.6u l=0.5u b=0
+* Five units in parallel give 1.60 ohm at tt, with 94 mohm of drawn wiring in series. That is 0.2 ohm above
+* the DC resistance of Ls (1.495 ohm), which centres M1 against the replica over the corners and crossings.
+* They are rppd, with a low temperature coefficient, because the model of Ls keeps its resistance fixed.
+xrs1 source vss vss rppd w=25.0u l=0.5u b=0
+xrs2 source vss vss rppd w=25.0u l=0.5u b=0
+xrs3 source vss vss rppd w=25.0u l=0.5u b=0
+xrs4 source vss vss rppd w=25.0u l=0.5u b=0
+xrs5 source vss vss rppd w=25.0u l=0.5u b=0
 
 .ends
