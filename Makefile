@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/sar_cal_cosim.vvp
 
-.PHONY: all rtl model logic flow whole test pytest signoff synth deps clean layout netlists plots
+.PHONY: all rtl model logic flow whole test pytest signoff synth deps clean layout netlists plots kit
 
 all: whole
 
@@ -42,16 +42,20 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # run the whole circuit at typical and print the results table
-whole: rtl
+whole: rtl model netlists
 	$(SIGNOFF) sim signoff/emmol.toml whole --corner tt
-	@cat build/signoff/emmol.sim.whole/spec/table.md 2>/dev/null || true
+	@cat build/signoff/emmol.sim.whole/spec/table.md
+
+# check that PDK_ROOT from the environment holds the kit
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech" || { echo "make: PDK_ROOT is $(PDK_ROOT), which holds no ihp-sg13g2 kit" >&2; exit 1; }
 
 # draw the leaf cells with the kit's PCells, one cell at a time
 CELLS ?= lna_input_array lna_core lna_replica lna_bias_mirror lna_rppd_pair
-PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-layout:
+layout: kit
 	@for cell in $(CELLS); do klayout -zz -r layout/draw.py -rd cells=$$cell || exit 1; done
 
 # join the schematic's devices of the three largest drawn cells with their extracted wiring capacitance
@@ -88,7 +92,7 @@ clean:
 	rm -rf build
 
 # recorded runs outside CI, at tt
-.PHONY: target-steps tone-steps crossings trim-codes two-tone
+.PHONY: target-steps tone-steps crossings trim-codes two-tone clock-rates
 target-steps: rtl
 	$(PYTHON) scripts/offline_runs.py target-steps | tee build/target_steps.txt
 
@@ -103,3 +107,6 @@ trim-codes: rtl
 
 two-tone: rtl model
 	$(PYTHON) scripts/offline_runs.py two-tone | tee build/two_tone.txt
+
+clock-rates: rtl
+	$(PYTHON) scripts/offline_runs.py clock-rates | tee build/clock_rates.txt

@@ -7,7 +7,7 @@ vcal vdd_cal 0 {vdd}
 iiref 0 iref 10u
 rirefsource iref 0 10meg
 
-* code 16, Cex code 2, clock held high so the comparator rests in reset
+* code 16, the held Cex code, clock held high so the comparator rests in reset
 vhigh high 0 {vdd}
 vsense sense_source 0 0
 rsense sense_source sense_en 1k
@@ -16,9 +16,12 @@ rcode1 code1 0 1k
 rcode2 code2 0 1k
 rcode3 code3 0 1k
 rcode4 high code4 1k
-rcex0 cex0 0 1k
-rcex1 high cex1 1k
-rcex2 cex2 0 1k
+vcex0 cex0_source 0 {vdd*cex_bit0}
+vcex1 cex1_source 0 {vdd*cex_bit1}
+vcex2 cex2_source 0 {vdd*cex_bit2}
+rcex0 cex0_source cex0 1k
+rcex1 cex1_source cex1 1k
+rcex2 cex2_source cex2 1k
 rclk high clk 1k
 
 * RF ports at 50 ohm
@@ -28,6 +31,7 @@ rload rfout 0 50
 * the analog top, with Tian's probe in the wire from MB's drain to the mirror's cascode
 xdut rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal 0 probe bdrain lna_open
 .include $ROOT/spice/lna.sp
+.include $ROOT/spice/cex_code.sp
 vprobe probe bdrain dc 0 ac 0
 iprobe 0 probe dc 0 ac 0
 

@@ -1,10 +1,11 @@
-LNA core alone with Cex at code 4
+LNA core alone with the held Cex code
 
 * Supplies and the Cex code
 vcascode vcas 0 {vdd}
-vcode0 cex0 0 0
-vcode1 cex1 0 0
-vcode2 cex2 0 {vdd}
+.include $ROOT/spice/cex_code.sp
+vcode0 cex0 0 {vdd*cex_bit0}
+vcode1 cex1 0 {vdd*cex_bit1}
+vcode2 cex2 0 {vdd*cex_bit2}
 
 * Cascode held at DC, with M1's 600 uA drawn from its source
 vdrain d 0 {vdd}

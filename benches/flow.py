@@ -5,10 +5,8 @@ import itertools
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -16,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = "ihp-sg13g2/emmol_sar_cal/base"
 CORNERS = ("slow", "fast")
-TIMEOUT_MINUTES = 20
 
 SLACK_HEADER = re.compile(r"== (\w+) (setup|hold)")
 SLACK_ROW = re.compile(r"(\S.*?)\s+(-?\d+\.\d+)")
@@ -124,32 +121,17 @@ def read_figures(work):
     }
 
 
-def run(command, log_path, timeout_s, **options):
-    """Run a command into a log, echoing the flow's stages, and stop its whole group at the time limit."""
-    deadline = time.monotonic() + timeout_s
+def run(command, log_path, **options):
+    """Run a command into a log, echoing the flow's stages."""
+    # Keep the flow in this process group, so that the bench's own time limit stops it too
     with open(log_path, "w") as log:
-        process = subprocess.Popen(
-            command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True, **options
-        )
-
-        # Copy the output on its own thread, so that a silent hang still meets the deadline
-        def copy():
-            for line in process.stdout:
-                log.write(line)
-                stage = STAGE.match(line)
-                if stage:
-                    progress(f"stage {stage.group(1)}")
-
-        reader = threading.Thread(target=copy, daemon=True)
-        reader.start()
-        try:
-            process.wait(timeout=max(deadline - time.monotonic(), 0))
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise FlowError(f"{command[0]} ran past its limit of {timeout_s / 60:g} minutes (log {log_path})")
-        finally:
-            reader.join(timeout=10)
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, **options)
+        for line in process.stdout:
+            log.write(line)
+            stage = STAGE.match(line)
+            if stage:
+                progress(f"stage {stage.group(1)}")
+        process.wait()
     if process.returncode != 0:
         raise FlowError(f"{command[0]} exited with {process.returncode} (log {log_path})")
 
@@ -174,7 +156,7 @@ def main():
     progress(f"running the stock flow in {work}")
     start = time.monotonic()
     try:
-        run(command, folder / "flow.log", TIMEOUT_MINUTES * 60, cwd=work)
+        run(command, folder / "flow.log", cwd=work)
         figures = read_figures(work)
     except FlowError as error:
         sys.exit(f"flow: {error}")

@@ -11,10 +11,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "tb" / "sar_cal_tb.sv", ROOT / "rtl" / "sar_cal.sv"]
 FIGURES = ("failures", "unknown_outputs")
-TIMEOUT_S = 120.0
 
 SUMMARY_START = re.compile(r"\s*(" + "|".join(FIGURES) + r")\b")
 SUMMARY_LINE = re.compile(r"(\w+) = (\d+)")
+HANG_LINE = re.compile(r"^\s*HANG\b.*$", re.M)
 
 
 class BenchError(Exception):
@@ -27,6 +27,11 @@ def progress(message):
 
 def read_summary(text):
     """The two counts from the testbench's output, each printed exactly once."""
+    # a testbench that reached its own cycle limit fails, whatever it printed besides
+    hang = HANG_LINE.search(text)
+    if hang:
+        raise BenchError(f"the testbench stopped at its cycle limit: {hang.group(0).strip()}")
+
     summary = {}
     for line in text.splitlines():
         if not SUMMARY_START.match(line):
@@ -45,7 +50,7 @@ def read_summary(text):
     return summary
 
 
-def run(sources, folder, timeout=TIMEOUT_S):
+def run(sources, folder):
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "sar_cal_tb.vvp"
@@ -66,13 +71,9 @@ def run(sources, folder, timeout=TIMEOUT_S):
     # simulate
     progress(f"running the testbench in {folder}")
     try:
-        simulated = subprocess.run(
-            ["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True, timeout=timeout,
-        )
+        simulated = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("vvp is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"the testbench did not finish within {timeout:g} s")
     output = simulated.stdout + simulated.stderr
     (folder / "logic.log").write_text(output)
     sys.stderr.write(output if output.endswith("\n") else output + "\n")
@@ -86,12 +87,11 @@ def main():
     parser = argparse.ArgumentParser(description="Run the calibration logic's testbench in Icarus.")
     parser.add_argument("sources", nargs="*", type=Path, default=SOURCES,
                         help="testbench and logic sources (default: the project's)")
-    parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="simulation time-out in seconds")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     try:
-        summary = run(args.sources, folder, args.timeout)
+        summary = run(args.sources, folder)
     except BenchError as error:
         sys.exit(f"logic: {error}")
 

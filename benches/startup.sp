@@ -19,7 +19,7 @@ rsource rfin 0 50
 set num_threads=1
 shell ln -sf $ROOT/build/rtl/sar_cal_cosim.vvp sar_cal_cosim.vvp
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) i(vrf) i(vcal)
-tran 5n 36u
+tran 5n 38u
 
 * done time from enable
 meas tran done_s when v(done)=0.6 rise=1

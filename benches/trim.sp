@@ -9,7 +9,7 @@ rsource rfin 0 50
 set num_threads=1
 shell ln -sf $ROOT/build/rtl/sar_cal_cosim.vvp sar_cal_cosim.vvp
 save v(vdd) v(done) v(sense_en) v(code0) v(code1) v(code2) v(code3) v(code4) i(vrf) i(vana) i(vcal)
-tran 5n 12u
+tran 5n 14u
 
 * done time
 meas tran done_s when v(done)=0.6 rise=1
@@ -26,7 +26,7 @@ meas tran analog_a avg analog_current from=$&window_start to=$&window_stop
 meas tran sense_a avg cal_current from=$&window_start to=$&window_stop
 
 * sense current during the third trial, which shows its sign and size
-meas tran sense_trial_a avg cal_current from=6.6u to=6.9u
+meas tran sense_trial_a avg cal_current from=8.6u to=8.9u
 
 let core_ua = core_a * 1e6
 let sense_ua = sense_a * 1e6
@@ -45,7 +45,7 @@ echo "code = $&code"
 * trim sequence every 10 ns, written to trim_sequence.txt for the datasheet
 set sequence_plot = $curplot
 setplot new
-compose time start=0 stop=12u step=10n
+compose time start=0 stop=14u step=10n
 setscale time
 let code = interpolate({$sequence_plot}.bits)
 let core_ua = interpolate({$sequence_plot}.rf_current) * 1e6

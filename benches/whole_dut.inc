@@ -2,6 +2,7 @@
 
 .include $ROOT/spice/lna.sp
 .include $ROOT/spice/sar_cal_cosim.sp
+.include $ROOT/spice/cex_code.sp
 
 * bench reference current from a source of 10 Mohm
 rirefsource iref 0 10meg
@@ -10,10 +11,10 @@ rirefsource iref 0 10meg
 rclock clock_source clk 50
 renable enable_source en 50
 
-* Cex code 2, static through 1 kohm
-vcex0 cex0_source 0 0
-vcex1 cex1_source 0 {vdd}
-vcex2 cex2_source 0 0
+* held Cex code, static through 1 kohm
+vcex0 cex0_source 0 {vdd*cex_bit0}
+vcex1 cex1_source 0 {vdd*cex_bit1}
+vcex2 cex2_source 0 {vdd*cex_bit2}
 rcex0 cex0_source cex0 1k
 rcex1 cex1_source cex1 1k
 rcex2 cex2_source cex2 1k

@@ -9,7 +9,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 5
-CEX_CODE = 2
 BAND_HZ = (902e6, 928e6)
 F0_HZ = 915e6
 BOLTZMANN = 1.380649e-23
@@ -26,6 +25,17 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*|nan|inf)\b
 
 class BenchError(RuntimeError):
     pass
+
+
+def held_cex_code(path=ROOT / "spice" / "cex_code.sp"):
+    """The Cex code that every deck holds, read from the one file that sets it."""
+    codes = re.findall(r"^\.param\s+cex_code\s*=\s*(\d+)\s*$", Path(path).read_text(), re.M)
+    if len(codes) != 1 or not 0 <= int(codes[0]) <= 7:
+        raise BenchError(f"{Path(path).name} must set cex_code once, to a code from 0 to 7")
+    return int(codes[0])
+
+
+CEX_CODE = held_cex_code()
 
 
 def environment():
@@ -179,14 +189,14 @@ def read_final_voltages(path):
     return voltages
 
 
-def settle(env, name, code, sense_on):
+def settle(env, name, code, sense_on, settle_s=SETTLE_S):
     """Transient from a cold start to a settled state, with supply currents averaged at its end.
 
     Supply and sense currents are taken from a transient, not from an operating point, because a failed
     operating point can leave the comparator latch or the bias loop at a false solution.
     """
     lines = circuit(env, code, sense_on, ramp=True) + ["rsource rfin 0 50", "rload rfout 0 50"]
-    start = SETTLE_S - AVERAGE_S
+    start = settle_s - AVERAGE_S
     # M1 carries the whole vdd_rf current. The replica's current is the vdd_cal current less the reference
     # sink, read at the sink's switch in the DAC, because a drawn cell's devices are renumbered by extraction.
     sink = "@n.xdut.xopen.xdac.xnsd.nsg13_lv_nmos[ids]"
@@ -194,21 +204,21 @@ def settle(env, name, code, sense_on):
         "set filetype=ascii",
         f"save all {sink}",
         # store only the last microsecond, which the measures read, because every node is written out
-        f"tran 10n {SETTLE_S} {start - AVERAGE_S - 100e-9:.4g}",
+        f"tran 10n {settle_s} {start - AVERAGE_S - 100e-9:.4g}",
         "let rf_current = -i(vrf)",
         "let cal_current = -i(vcal)",
         "let analog_current = -i(vana)",
         "let balance = v(xdut.xopen.b) - v(xdut.xopen.a)",
         f"let replica_current = cal_current - {sink}",
         "let drain_difference = v(xdut.xopen.x) - v(xdut.xopen.rdrain)",
-        f"meas tran core_a avg rf_current from={start} to={SETTLE_S}",
+        f"meas tran core_a avg rf_current from={start} to={settle_s}",
         f"meas tran core_early_a avg rf_current from={start - AVERAGE_S} to={start}",
-        f"meas tran cal_a avg cal_current from={start} to={SETTLE_S}",
-        f"meas tran analog_a avg analog_current from={start} to={SETTLE_S}",
-        f"meas tran vab avg balance from={start} to={SETTLE_S}",
-        f"meas tran vrfout avg v(rfout) from={start} to={SETTLE_S}",
-        f"meas tran replica_a avg replica_current from={start} to={SETTLE_S}",
-        f"meas tran drain_difference_v avg drain_difference from={start} to={SETTLE_S}",
+        f"meas tran cal_a avg cal_current from={start} to={settle_s}",
+        f"meas tran analog_a avg analog_current from={start} to={settle_s}",
+        f"meas tran vab avg balance from={start} to={settle_s}",
+        f"meas tran vrfout avg v(rfout) from={start} to={settle_s}",
+        f"meas tran replica_a avg replica_current from={start} to={settle_s}",
+        f"meas tran drain_difference_v avg drain_difference from={start} to={settle_s}",
         f"write {name}.raw",
     ]
     figures = simulate(env, name, lines, control)
@@ -256,7 +266,7 @@ def idle_run(env, name, code, state, lines, control, keys=()):
     return figures
 
 
-def small_signal(env, code, state):
+def small_signal(env, code, state, name="sparam"):
     control = [
         "sp lin 100 0.1e9 10e9",
         "let delta = s_1_1*s_2_2 - s_1_2*s_2_1",
@@ -270,7 +280,7 @@ def small_signal(env, code, state):
         "meas sp s11_worst max s11",
         f"meas sp s21_f0 find s21 at={F0_HZ}",
     ]
-    return idle_run(env, "sparam", code, state, PORTS, control,
+    return idle_run(env, name, code, state, PORTS, control,
                     ("mu_min", "mu_min_hz", "mu_band_min", "s11_worst", "s21_f0"))
 
 

@@ -13,10 +13,15 @@ module sar_cal (
 
   localparam logic [4:0] START_CODE = 5'b10000;
 
+  // Wait three cycles from sense_en rising to the first trial, because the
+  // reference sink's turn-on kick on iref decays with about 0.3 us.
+  localparam int SETTLE_CYCLES = 3;
+
   logic [1:0] enable_sync;
   logic       run;
   state_t     state;
   logic [2:0] bit_index;
+  logic [1:0] settle_count;
 
   // Reset synchroniser, asynchronous assert from en and synchronous release
   always_ff @(posedge clk or negedge en)
@@ -32,11 +37,12 @@ module sar_cal (
   // only at the falling edge, half a period before this edge samples it.
   always_ff @(posedge clk or negedge run)
     if (!run) begin
-      state     <= IDLE;
-      code      <= START_CODE;
-      bit_index <= 3'd4;
-      sense_en  <= 1'b0;
-      done      <= 1'b0;
+      state        <= IDLE;
+      code         <= START_CODE;
+      bit_index    <= 3'd4;
+      settle_count <= 2'(SETTLE_CYCLES - 1);
+      sense_en     <= 1'b0;
+      done         <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
@@ -45,8 +51,11 @@ module sar_cal (
         end
 
         SETTLE: begin
-          code[bit_index] <= 1'b1;
-          state           <= TRIAL;
+          if (settle_count == 2'd0) begin
+            code[bit_index] <= 1'b1;
+            state           <= TRIAL;
+          end else
+            settle_count <= settle_count - 2'd1;
         end
 
         TRIAL: begin

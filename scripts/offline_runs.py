@@ -68,11 +68,38 @@ def tone_steps(arguments):
     folder = prepare("whole")
     normal = run_variant(folder, "steps_normal", [])
     fine = run_variant(folder, "steps_fine", [
-        ("rsource tone_source rfin 50", "rsource tone_source rfin 50\nvfine fine_source 0 sin(0 1 1830meg 12u)\nrfine fine_source fine 100\ncfine fine 0 1p"),
+        ("rsource tone_source rfin 50", "rsource tone_source rfin 50\nvfine fine_source 0 sin(0 1 1830meg 14u)\nrfine fine_source fine 100\ncfine fine 0 1p"),
     ])
     print(f"gain_db = {normal['gain_db']:.4f}  tone_step_ps = {normal['tone_step_ps']:.2f}")
     print(f"gain_fine_db = {fine['gain_db']:.4f}  tone_step_fine_ps = {fine['tone_step_ps']:.2f}")
     print(f"difference_db = {normal['gain_db'] - fine['gain_db']:+.4f}")
+
+
+CLOCK = "vclock clock_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)"
+TRIM_STOP = "tran 5n 14u"
+# en rises at 1 us, half a period before a rising edge at each rate
+CLOCK_RATES = [
+    (2.0, "vclock clock_source 0 pulse(0 {vdd} 0.25u 2n 2n 248n 0.5u)", TRIM_STOP),
+    (0.5, "vclock clock_source 0 pulse(0 {vdd} 2u 2n 2n 998n 2u)", "tran 5n 27u"),
+]
+
+
+def clock_rates(arguments):
+    # the trim bench at tt with the clock at twice and half the rated 1 MHz, as a margin check
+    folder = prepare("trim")
+    rated = {key: float(value) for key, value in FIGURE.findall((folder / "run.log").read_text())}
+    if not all(key in rated for key in ("code", "core_ua", "done_us")):
+        sys.exit(f"offline: {folder}/run.log holds no code, core current or done time")
+    print(f"clock_mhz = 1.0  code = {rated['code']:.0f}  core_ua = {rated['core_ua']:.2f}"
+          f"  done_us = {rated['done_us']:.2f}", flush=True)
+    for rate, clock, stop in CLOCK_RATES:
+        replace = [(CLOCK, clock)] + ([(TRIM_STOP, stop)] if stop != TRIM_STOP else [])
+        figures = run_variant(folder, f"clock_{rate:g}mhz".replace(".", "p"), replace)
+        missing = [key for key in ("code", "core_ua", "done_us") if key not in figures]
+        if missing:
+            sys.exit(f"offline: the {rate:g} MHz run printed no {', '.join(missing)}")
+        print(f"clock_mhz = {rate:.1f}  code = {figures['code']:.0f}  core_ua = {figures['core_ua']:.2f}"
+              f"  done_us = {figures['done_us']:.2f}", flush=True)
 
 
 CROSSINGS = """include = "signoff/emmol.toml"
@@ -185,6 +212,7 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("target-steps", help="trim residue with the target stepped across one step").set_defaults(run=target_steps)
     commands.add_parser("tone-steps", help="tone gain against a run with finer time steps").set_defaults(run=tone_steps)
+    commands.add_parser("clock-rates", help="trimmed code with the clock at 2 MHz and 0.5 MHz").set_defaults(run=clock_rates)
     crossing = commands.add_parser("crossings", help="the shortest benches at the crossing corners")
     crossing.add_argument("--jobs", type=int, default=4)
     crossing.set_defaults(run=crossings)

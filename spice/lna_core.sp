@@ -21,8 +21,9 @@ xm2_15 d vcas x vss sg13_lv_nmos w=20u l=0.25u ng=10
 xm2_16 d vcas x vss sg13_lv_nmos w=20u l=0.25u ng=10
 
 * fixed part of Cex
-* With the bank at code 4, Cex is 0.65 pF. That moves Re(Zopt) from about 135 ohm to 80 ohm and gives the
-* lowest NF at 50 ohm. More Cex brings Zopt closer to 50 ohm but costs S21 and raises NFmin.
+* At the held code 2 (spice/cex_code.sp), Cex is 0.59 pF, which brings Re(Zopt) from about 135 ohm to near
+* 70 ohm. More Cex brings Zopt closer to 50 ohm but costs S21 and raises NFmin. Codes 0 to 7 move Ct by
+* -40 to +100 fF around the held code, about -4 to +10 ohm of input reactance at 915 MHz.
 xcex_fixed g s cap_cmim w=19u l=19u
 
 * Cex bank

@@ -33,15 +33,18 @@ module sar_cal_tb;
   localparam logic [4:0] RESET_CODE  = 5'b10000;
   localparam int         HOLD_CYCLES = 3;
 
+  // Stop a hung run after this many clock cycles, well above the 2892 of a full run
+  localparam int CYCLE_LIMIT = 4000;
+
   // Edges are counted from en rising between two clock edges, so edge 1 is the
   // first that samples en high. Edges 1 and 2 fill the synchroniser, edge 3
-  // turns the sense path on for one settle cycle, edges 4 to 8 set the five
-  // trial codes, edge 9 takes the last decision and turns the sense path off,
-  // and done rises on edge 10, exactly nine cycles after edge 1.
+  // turns the sense path on for three settle cycles, edges 6 to 10 set the
+  // five trial codes, edge 11 takes the last decision and turns the sense path
+  // off, and done rises on edge 12, exactly eleven cycles after edge 1.
   localparam int SENSE_ON_EDGE  = 3;
-  localparam int FIRST_TRIAL    = 4;
-  localparam int SENSE_OFF_EDGE = 9;
-  localparam int DONE_EDGE      = 10;
+  localparam int FIRST_TRIAL    = 6;
+  localparam int SENSE_OFF_EDGE = 11;
+  localparam int DONE_EDGE      = 12;
 
   int failures        = 0;
   int unknown_outputs = 0;
@@ -230,6 +233,13 @@ module sar_cal_tb;
     #1 count_unknown("en just fallen");
     count_unknown_cycles(3, "en low after a search");
     reset_test_over = 1'b1;
+  end
+
+  // Cycle limit
+  initial begin : cycle_limit
+    repeat (CYCLE_LIMIT) @(posedge clk);
+    $display("HANG at %0d ns: the testbench did not finish within %0d clock cycles", $time, CYCLE_LIMIT);
+    $finish;
   end
 
   // Searches

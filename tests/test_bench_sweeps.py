@@ -151,16 +151,16 @@ TRIM_STAND_IN = """trim sequence stand-in
 vrf vdd_rf 0 1.2
 vana vdd 0 1.2
 vcal vdd_cal 0 1.2
-irf vdd_rf 0 pwl(0 0 1u 0 1.01u 600u 5.5u 600u 5.51u 690u 6.5u 690u 6.51u 600u)
+irf vdd_rf 0 pwl(0 0 1u 0 1.01u 600u 7.5u 600u 7.51u 690u 8.5u 690u 8.51u 600u)
 iana vdd 0 50u
-ical vdd_cal 0 pwl(0 0 3.5u 0 3.51u 700u 9.5u 700u 9.51u 0)
+ical vdd_cal 0 pwl(0 0 3.5u 0 3.51u 700u 11.5u 700u 11.51u 0)
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
-vcode3 code3 0 pwl(0 0 5.5u 0 5.51u 1.2 6.5u 1.2 6.51u 0)
+vcode3 code3 0 pwl(0 0 7.5u 0 7.51u 1.2 8.5u 1.2 8.51u 0)
 vcode4 code4 0 pwl(0 0 1u 0 1.01u 1.2)
-vsense sense_en 0 pwl(0 0 3.5u 0 3.51u 1.2 9.5u 1.2 9.51u 0)
-vdone done 0 pwl(0 0 10.5u 0 10.51u 1.2)
+vsense sense_en 0 pwl(0 0 3.5u 0 3.51u 1.2 11.5u 1.2 11.51u 0)
+vdone done 0 pwl(0 0 12.5u 0 12.51u 1.2)
 """
 
 
@@ -176,15 +176,15 @@ def test_trim_sequence_of_a_stand_in(tmp_path):
     table = read_table(tmp_path / "trim_sequence.txt", names)
 
     # compare rows inside each step with the stand-in's levels
-    assert len(table["time"]) == 1201
+    assert len(table["time"]) == 1401
     assert table["time"][1] == pytest.approx(10e-9)
     expected = {
         0.5e-6: (0, 0, 0, 0, 0),
         2e-6: (16, 600, 0, 0, 0),
         5e-6: (16, 600, 700, 1.2, 0),
-        6e-6: (24, 690, 700, 1.2, 0),
-        8e-6: (16, 600, 700, 1.2, 0),
-        11e-6: (16, 600, 0, 0, 1.2),
+        8e-6: (24, 690, 700, 1.2, 0),
+        10e-6: (16, 600, 700, 1.2, 0),
+        13e-6: (16, 600, 0, 0, 1.2),
     }
     for time, row in expected.items():
         values = [value_at(table, name, time) for name in names[1:]]

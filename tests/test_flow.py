@@ -4,7 +4,6 @@ import importlib.util
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
@@ -106,16 +105,15 @@ def test_figures_of_a_missing_run_fail(tmp_path):
         flow.read_figures(tmp_path)
 
 
-def test_command_past_its_limit_is_stopped(tmp_path):
-    start = time.monotonic()
-    with pytest.raises(flow.FlowError, match="past its limit"):
-        flow.run(["sleep", "30"], tmp_path / "sleep.log", 1.0)
-    assert time.monotonic() - start < 10
+def test_command_output_goes_to_its_log(tmp_path):
+    log = tmp_path / "echo.log"
+    flow.run(["echo", "Running floorplan.tcl, stage 2_1_floorplan"], log)
+    assert "stage 2_1_floorplan" in log.read_text()
 
 
 def test_failing_command_fails(tmp_path):
     with pytest.raises(flow.FlowError, match="exited with 1"):
-        flow.run(["false"], tmp_path / "false.log", 10.0)
+        flow.run(["false"], tmp_path / "false.log")
 
 
 def test_script_without_flow_home_fails(tmp_path):

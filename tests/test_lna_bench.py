@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from emmol.lna_bench import FIGURE, BenchError, read_final_voltages, require
+from emmol.lna_bench import CEX_CODE, FIGURE, BenchError, read_final_voltages, require
 
 
 def run_deck(folder, text):
@@ -76,3 +76,21 @@ meas tran delivered_a avg delivered from=0.5u to=1u
 .end
 """)
     assert figures["delivered_a"] == pytest.approx(delivered_a, rel=1e-4)
+
+
+def test_held_cex_code_is_read_from_its_one_file(tmp_path):
+    print("reading the held Cex code, and refusing a file that sets it twice or not at all")
+    from emmol.lna_bench import held_cex_code
+    assert held_cex_code() == CEX_CODE
+    code = tmp_path / "cex_code.sp"
+    code.write_text("* Held Cex code\n.param cex_code=5\n")
+    assert held_cex_code(code) == 5
+    code.write_text(".param cex_code=5\n.param cex_code=3\n")
+    with pytest.raises(BenchError):
+        held_cex_code(code)
+    code.write_text(".param cex_code=9\n")
+    with pytest.raises(BenchError):
+        held_cex_code(code)
+    code.write_text("* nothing\n")
+    with pytest.raises(BenchError):
+        held_cex_code(code)

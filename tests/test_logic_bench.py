@@ -61,14 +61,22 @@ def test_broken_run_fails(tmp_path, case, reason):
     assert reason in result.stderr
 
 
-def test_hanging_run_fails(tmp_path):
-    result, figures = run(tmp_path, "logic_hang.sv", "--timeout", "2")
+def test_hanging_run_fails_at_its_cycle_limit(tmp_path):
+    result, figures = run(tmp_path, "logic_hang.sv")
     assert result.returncode != 0
     assert figures == {}
-    assert "did not finish within 2 s" in result.stderr
+    assert "stopped at its cycle limit" in result.stderr
+    assert "within 50 clock cycles" in result.stderr
+    assert "HANG at 49500 ns" in (tmp_path / "logic.log").read_text()
 
 
 # Summary lines
+
+def test_hang_line_fails_beside_a_summary():
+    text = "failures = 0\nunknown_outputs = 0\nHANG at 4000500 ns: the testbench did not finish\n"
+    with pytest.raises(logic_bench.BenchError, match="cycle limit"):
+        logic_bench.read_summary(text)
+
 
 def test_summary_is_read_exactly():
     text = "searching\nFAIL at 5 ns: code 00001\nunknown_outputs = 4\nfailures = 12\n"

@@ -77,7 +77,7 @@ that M1's and the replica's source paths differ by less than 0.3 ohm (0.358 and 
 | iref | in | bench reference current, 10 uA into the pin |
 | clk | in | 1 MHz bench clock, to the logic and the comparator |
 | en | in | enable; low holds the logic in reset with the sense path off |
-| cex0, cex1, cex2 | in | static Cex code, 2 (cex1 high) at every corner |
+| cex0, cex1, cex2 | in | static Cex code, held at 2 (cex1 high) at every corner; spice/cex_code.sp sets it for every bench |
 | done | out | calibration done; the sense path is off while it is high |
 | vdd_rf | supply | core current through Ld |
 | vdd | supply | DAC, bias mirror, input inverters |
@@ -89,20 +89,26 @@ rtl/sar_cal.sv holds the logic, and spice/sar_cal_cosim.sp runs it inside ngspic
 
 ## Start-up sequence
 
-After en rises, the logic synchronises it over two clock edges and then turns the sense path on. One cycle
-later the search starts with the most significant bit. The logic changes the code on a rising edge, the
-comparator decides on the following falling edge, and the logic reads that decision on the next rising edge.
-After the fifth decision the sense path is turned off, and done rises one cycle later, once the bias loop has
-settled. Done rises nine cycles after the first rising edge that samples en high, 9.5 us after en in the
-benches, where en rises half a period before an edge. While sense_en is low, the DAC adds half a step, so
-the held current is centred on the target rather than up to one step below it.
+After en rises, the logic synchronises it over two clock edges and then turns the sense path on. The search
+starts three cycles later with the most significant bit, once the reference sink's turn-on kick on iref has
+decayed. The logic changes the code on a rising edge, the comparator decides on the following falling edge,
+and the logic reads that decision on the next rising edge. After the fifth decision the sense path is turned
+off, and done rises one cycle later, once the bias loop has settled. Done rises eleven cycles after the first
+rising edge that samples en high, 11.5 us after en in the benches, where en rises half a period before an
+edge. While sense_en is low, the DAC adds half a step, so the held current is centred on the target rather
+than up to one step below it.
+
+The clock is rated at 1 MHz. At 2 MHz the search at tt ends one code lower (code 16, 593.7 uA, against
+code 17 and 606.9 uA at 1 MHz and at 0.5 MHz, `make clock-rates`), because the decisions then fall before
+the replica and the comparator inputs have settled.
 
 ## Tools
 
 The project needs these tools on PATH: ngspice 45 with the d_cosim code model and its Icarus shim, OpenVAF,
 Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with
 its Python module, Magic and Netgen (run by signoff), Python 3.11 with NumPy, pytest and matplotlib, GNU
-make, and IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this
+make, and IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. PDK_ROOT is taken from the environment, and make stops
+with a message when it is unset or holds no ihp-sg13g2 kit. It also needs `signoff`, the sign-off command of this
 workplace. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
@@ -110,7 +116,7 @@ everything that failed is listed in signoff/pending.
 
 | command | what it does |
 | --- | --- |
-| `make` | compiles the logic and runs the whole bench at tt (trim, then a 915 MHz tone), printing its table |
+| `make` | compiles the logic and the model, draws the cells, writes build/netlists/, and runs the whole bench at tt (trim, then a 915 MHz tone), printing its table |
 | `make test` | runs pytest, draws the cells, then `signoff run` on each configuration in signoff/, then `make plots` |
 | `make model` | compiles model/emmol_core.va with OpenVAF into build/model/ |
 | `make netlists` | writes build/netlists/ for the input array, the core and the replica: their schematic units with the capacitance of their extracted layouts |
@@ -125,17 +131,19 @@ everything that failed is listed in signoff/pending.
 | `make crossings` | outside CI: the comparator, replica, bias, trim and rf benches at the crossing corners |
 | `make trim-codes` | outside CI: the trim bench over 100 mismatch samples at tt, printing the trimmed codes |
 | `make two-tone` | outside CI: the model bench's two-tone run on the whole circuit at tt, printing the transistors' IIP3 |
+| `make clock-rates` | outside CI: the trim bench at tt with a 2 MHz and a 0.5 MHz clock, printing each trimmed code |
 | `signoff sim signoff/emmol.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
-`.ci/run` installs what the checks use, runs `make test` and prints signoff/pending.
+`.ci/run` installs what the checks use, runs `make` and then `make test`, and prints signoff/pending.
 
 ## Benches
 
 | bench | kind | what it does | figures |
 | --- | --- | --- | --- |
-| rf | command | trim search by settled transients with the code pins driven, then S-parameters and noise at the trimmed code with the sense path off, and their sweeps for the plots | nf_db, s21_db, s11_db (worst from 902 to 928 MHz), mu_min (0.1 to 10 GHz) |
+| rf | command | trim search by settled transients with the code pins driven, then S-parameters and noise at the trimmed code with the sense path off, and their sweeps for the plots; the S-parameters and noise again from the same state with the drawn cells' MOS at the kit's pre-layout allowance (emmol/views.py) | nf_db, s21_db, s11_db (worst from 902 to 928 MHz), mu_min (0.1 to 10 GHz), nf_allowance_db, s21_allowance_db, s11_allowance_db |
+| residue | command | the whole circuit with its logic through the search, then each decided code held for 5 us after sense_en rises (emmol/residue.py) | residue_steps (the largest of the five decisions), step_mv, and each decision's code, time and residue |
 | model | command | the same trim search, a block run of the core at the trimmed bias, the fit of model/emmol_core.va, then S-parameters, noise and a two-tone of the model with the lumped network | s21_error_db, s21_db, nf_db, iip3_dbm, im3_slope_db and the fitted parameters |
-| trim | deck | the whole circuit with its logic, from enable to 1 us after done | done_us, core_ua, sense_ua, sense_trial_ua, power_mw |
+| trim | deck | the whole circuit with its logic, from enable to past done | done_us, core_ua, sense_ua, sense_trial_ua, power_mw |
 | whole | deck | the same, then 100 cycles of a -40 dBm tone at 915 MHz | gain_db |
 | noisefit | command | NF at ten source impedances at 915 MHz, fitted by emmol/noisefit.py | nfmin_db, nf_gap_db, zopt_re, zopt_im, rn_ohm |
 | replica | command | M1 against its replica at code 16 with the sense path on, currents read at the supplies | ratio_pct, drain_mv |
@@ -144,7 +152,7 @@ everything that failed is listed in signoff/pending.
 | startup | deck | the whole circuit with its logic, supplies and iref ramped from zero over 20 us, en 5 us later | core_ua, done_us |
 | rules | command | layout/rules.py on every drawn cell: LU.b and the spacing beside wide metal | lu_b_violations, wide_spacing_violations |
 | comparator | deck | the comparator through the real resistor pair, with the replica current ramped across the balance | trip_error_pct |
-| logic | command, no corners | tb/sar_cal_tb.sv in Icarus: every trim target around a model of the DAC and comparator, en dropped after each edge of a search, and a reset test from power-up | failures, unknown_outputs |
+| logic | command, no corners | tb/sar_cal_tb.sv in Icarus: every trim target around a model of the DAC and comparator, en dropped after each edge of a search, and a reset test from power-up; the testbench stops itself after 4000 clock cycles and counts that as a failure | failures, unknown_outputs |
 | flow | command, no corners | benches/flow.py: the logic through the stock OpenROAD flow with flow/config.mk, timed at the slow and fast corners with a 5% derate in the routed session | setup_slack_ns, hold_slack_ns (worst of both corners), derate_pct (read back from the session's constraints), route_violations |
 
 NF is referred to a 290 K source at every corner: the source resistor carries dtemp, the offset from the
