@@ -236,3 +236,94 @@ nf_db                      2.57    3.16    2.18     2.13
 s21_db                     10.86   9.29    11.31    11.47
 s11_db                     -13.09  -13.57  -12.63   -12.10
 =========================  ======  ======  =======  =======
+
+Input match in both gate-capacitance views
+------------------------------------------
+
+The kit's MOS models carry a pre-layout gate allowance (pre_layout=1, 9 nm more overlap length and 20 nm
+more charge length), which their post-layout setting removes, leaving the gate's coupling to contacts and
+straps to the extraction. The project's netlists had kept the allowance. With the drawn cells' MOS at
+pre_layout=0, as Magic writes them, the rf bench at tt read S11 -8.55 dB, S21 12.47 dB and NF 2.32 dB,
+against -12.32, 11.36 and 2.48 dB with the allowance. At ff_cold S11 fell to -7.30 dB and at ss_hot to
+-9.95 dB. The match had been tuned on one end of the span.
+
+A sweep of the S-parameter and noise decks of those runs over Lg, Ls and the Cex code, from the same settled
+state, showed two causes. The input was capacitive in both views, by about 26 ohm at 902 MHz without the
+allowance and 6 ohm with it. Re(Zin) was only about 32 ohm in both, so even a centred input could not
+reach -14 dB. A longer Lg alone (24 nH, code 2) centred the reactance but left S11 near -14 dB at tt and
+-10 dB at the corners. Re(Zin) grows with Ls by about 8 ohm per nH (gm Ls / Ct), so Ls went from 1.3 to
+2.6 nH, which gives about 44 ohm, and Lg from 20 to 22 nH, which centres the input between the two views.
+The Cex code stays at 2, now written once in spice/cex_code.sp. The bank was not redrawn.
+
+The doubled Ls also doubles its DC resistance (1.495 ohm), which the replica's source resistor must follow.
+The replica now has five rppd units in parallel where it had ten (see the next section).
+
+The rf bench gives, with the drawn cells in the project's netlists (``signoff run``):
+
+=======================  ======  ======  =======  =======
+rf bench                 tt      ss_hot  ss_cold  ff_cold
+=======================  ======  ======  =======  =======
+nf_db, post-layout       2.35    2.82    1.99     1.97
+nf_db, allowance         2.57    3.13    2.21     2.12
+s21_db, post-layout      11.66   10.76   12.41    11.81
+s21_db, allowance        10.42   9.21    10.90    10.94
+s11_db, post-layout      -16.23  -20.18  -22.80   -13.30
+s11_db, allowance        -15.18  -14.09  -13.31   -17.08
+=======================  ======  ======  =======  =======
+
+On Magic's own netlist (every finger a device, at pre_layout=0, rf bench at tt with no ``extracted`` key in a
+copy of the configuration) the same design reads NF 2.69 dB, S21 9.91 dB and S11 -13.08 dB. Magic gives
+every finger the outer fringe that the kit divides among a unit's fingers, so that netlist carries more
+gate and drain capacitance than either view.
+
+S21 at ss_hot is 9.21 dB with the allowance, below the 9.5 dB that the plan keeps as design margin, and NF
+at ss_hot is 3.13 dB against 3.2 dB. Both are still inside the limits. The larger Ls also moved Zopt to
+89.5 + j18.0 ohm at tt (noisefit bench, post-layout), so NF at 50 ohm is 0.26 dB above NFmin where it was
+0.14 dB.
+
+Replica source resistor for Ls at 2.6 nH
+----------------------------------------
+
+Five rppd units of 27.6 um by 0.5 um, with 89 mohm of drawn wiring, first matched Ls's 1.495 ohm at tt.
+The replica bench then read -0.19% at tt, +0.21% at ss_hot, -0.15% at ss_cold and -0.52% at ff_cold, and
+-0.66% at the ss_hot_bcs crossing. Most of this spread is not in the resistor. The replica cascode has
+only 0.11 to 0.16 V across it at the hot corners, so the sheet corner of R_a moves node a by about 28 mV
+and MR's drain follows about a tenth of that. M1 against the replica moves by about 0.11% per millivolt
+between the drains. With an ideal 1.495 ohm resistor in the replica the figures were -0.12% at tt, +0.17%
+at ss_hot and -0.44% at ss_hot_bcs. Every on-chip resistor falls at bcs, so no resistor in the replica can
+cancel the drain term, and the resistor can only centre the spread.
+
+Narrower units (25.0 um, 1.60 ohm with 94 mohm of wiring) centre it. The replica bench gives +0.03, +0.42,
++0.12 and -0.28% at tt, ss_hot, ss_cold and ff_cold, and at the crossings -0.47% at ss_hot_bcs, +0.49% at
+ff_cold_wcs and +0.06% at ff_hot_low. Longer resistor units (0.575 and 0.59 um) balanced the corners no
+better, and longer replica cascodes (0.35 and 0.5 um) no longer tracked M2 over temperature and spread by
+up to 1.8%. The row now holds at every corner and crossing, but with only about 0.02% to spare at the two
+crossings. A lasting fix needs more voltage across the replica cascode, for example a lower R_a with a
+matching change of the reference current, and is not made here.
+
+Settling of the search's first decision
+---------------------------------------
+
+The reference sink's turn-on charge kicks iref when sense_en rises (0.533 to 0.328 V at tt), and the kick
+decays with about 0.3 us. With one settle cycle the first decision came 1.5 us after sense_en, and the
+residue bench read 0.445 step at tt. The logic now waits three cycles after sense_en before the first trial
+(SETTLE_CYCLES in rtl/sar_cal.sv), so the first decision comes 3.5 us after sense_en. The largest residue is
+0.046 step at ff_cold, and done moves from 9.5 to 11.5 us after en. Two cycles would have met the row at
+10 uA of reference current, but a 5 uA reference would leave about 1.5 steps at 1.5 us.
+
+At ff_cold the residue drifts from +0.027 step at the first decision to -0.046 at the fifth. It grows with
+the time since sense_en rather than with the size of the code change, so something settles slowly against
+the value read 5 us after sense_en. It is inside the row, and its cause has not been isolated.
+
+On the earlier input match (Ls at 1.3 nH), the later first decision moved the trimmed code at tt from 16 to
+17 (593.7 to 606.9 uA). Both inputs that decided it lay within the comparator's trip error of the balance,
+so that decision can go either way. In the present design ``make clock-rates`` gives code 17 (599.8 uA) at tt with a
+2 MHz, 1 MHz and 0.5 MHz clock.
+
+Benches that guarded against a hang with a clock
+------------------------------------------------
+
+The logic bench stopped the Icarus run after 120 s, and the flow bench killed the flow after 20 minutes.
+Both limits depended on the machine's load. The testbench now stops itself after 4000 clock cycles (a full
+run takes 2892) and prints a line that the bench counts as a failure, and the flow runs to its end, bounded
+by the flow bench's ``minutes`` in signoff/emmol.toml.

@@ -7,7 +7,9 @@ plan was then fixed, and no requirement was eased. The last column names the tes
 the case, and says where none has been run yet.
 
 Findings 13 to 17 come from a second reading, of the plan as revised for the drawn core, the bias loop and
-the planted faults, worked by hand in the same way.
+the planted faults, worked by hand in the same way. Findings 18 to 23 come from a third reading, of the
+signed-off design: 18 and 19 from runs that change one thing each, the rest worked by hand from the
+netlists and the kit's files.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +141,51 @@ the planted faults, worked by hand in the same way.
      - The fault that must move a figure of the model is Lg at 12.2 nH in lna.sp.
      - lg_12n fails s11 at every corner, and the model bench at tt (drawn cells extracted) reads the
        model's S21 at 10.22 dB with it against 11.49 dB without, with the transistors at 10.44 and 11.36 dB.
+   * - 18
+     - The input match held only with the kit's pre-layout gate allowance. With the drawn cells' MOS at
+       pre_layout=0, as Magic writes them, S11 at tt was -8.81 dB against -12.32 dB, because M1's input
+       lies between 552 fF (post-layout) and 736 fF (allowance) and the match sat at the upper end.
+     - high
+     - The project's netlists use pre_layout=0, and the rf bench runs the same netlists again with the
+       drawn cells' MOS at pre_layout=1 (emmol/views.py). Ls went from 1.3 to 2.6 nH, which lifts Re(Zin)
+       from about 32 to 44 ohm, and Lg from 20 to 22 nH, which centres the input between the views. The
+       replica's source resistor follows Ls.
+     - Rows nf, s21, s11 and nf_allowance, s21_allowance, s11_allowance in CI (rf bench, every corner).
+       Post-layout: S11 -16.23 / -20.18 / -22.80 / -13.30 dB at tt, ss_hot, ss_cold, ff_cold. Allowance:
+       -15.18 / -14.09 / -13.31 / -17.08 dB, S21 9.21 dB and NF 3.13 dB at ss_hot. On Magic's per-finger
+       netlist at tt: NF 2.69 dB, S21 9.91 dB, S11 -13.08 dB (design notes).
+   * - 19
+     - The search's first decision was not settled. The reference sink's turn-on charge kicks iref when
+       sense_en rises and decays with about 0.3 us, and 0.45 step of it was left at the first decision at
+       tt.
+     - medium
+     - The logic waits three cycles after sense_en before the first trial, and done moves to 11.5 us.
+     - search_settling row in CI (residue bench, every corner): 0.019, 0.010, 0.019 and 0.046 step at tt,
+       ss_hot, ss_cold and ff_cold, against 0.445 step at tt with one settle cycle.
+   * - 20
+     - A boost mode at 750 uA would take the replica cascode out of saturation at the hot corners.
+     - high
+     - Boost only with a switched resistor pair that scales R_a and R_b together, the boost current set by
+       the hot corners.
+     - None yet. No mode other than the 600 uA one is built.
+   * - 21
+     - A low-power mode at 300 uA cannot meet the specification's S21 or S11.
+     - medium
+     - Tabled with its own limits, or not offered. The settling row is in DAC steps so that it holds in
+       every mode.
+     - None yet. No mode other than the 600 uA one is built.
+   * - 22
+     - A 2 MHz same-code check does not measure the settling budget, because whether the code changes
+       depends on how near the target sits to a DAC threshold.
+     - medium
+     - A bench prints each decision's residue against the same code held for 5 us, in DAC steps, and a row
+       holds it to 0.1 step. The 2 MHz run is kept outside CI.
+     - search_settling row (finding 19). make clock-rates at tt: code 17 (599.8 uA) at 2, 1 and 0.5 MHz.
+   * - 23
+     - dac_sink_40 planted only in the DAC's layout script would become a layout fault that LVS refuses.
+     - medium
+     - When the DAC is drawn, the patch changes lna_dac.sp and the layout script together.
+     - None yet. The DAC is not drawn, and dac_sink_40 still patches its schematic.
 
 Crossings
 ---------
@@ -210,6 +257,26 @@ Each block's shortest bench was run once, outside CI, at the corners that cross 
 Every block works at every crossing and every row holds, except replica_systematic at ss_hot_bcs (-0.508%
 against +-0.5%), which is listed in signoff/pending. The same run on the schematic before the drawn cells and
 the retune gave -0.508% there as well, and met every other row.
+
+After the input match was moved to Ls 2.6 nH and Lg 22 nH, the rf, trim, replica and residue benches were
+run again at the three crossings outside the CI corners (``signoff sim`` of each bench at each crossing,
+drawn cells in the project's netlists). The comparator and bias benches were not rerun.
+
+=================================  ==========  ==========  ===========
+figure                             ff_hot_low  ss_hot_bcs  ff_cold_wcs
+=================================  ==========  ==========  ===========
+rf.nf_db / nf_allowance_db         2.85 / 3.07 2.83 / 3.04 1.98 / 2.21
+rf.s21_db / s21_allowance_db       10.02 / 9.06 10.29 / 9.40 12.18 / 10.61
+rf.s11_db / s11_allowance_db       -12.39 / -17.39 -12.21 / -19.03 -22.66 / -12.96
+trim.core_ua                       600.7       588.8       610.0
+trim.sense_ua                      0.434       0.024       0.249
+replica.ratio_pct                  +0.06       -0.47       +0.49
+residue.residue_steps              0.115       0.011       0.039
+=================================  ==========  ==========  ===========
+
+Every row holds at these crossings except search_settling at ff_hot_low, where the first decision is
+0.115 step from its settled value. It is listed in signoff/pending. replica_systematic now holds at
+ss_hot_bcs, with about 0.03% to spare.
 
 
 Core model against the transistors

@@ -34,33 +34,46 @@ The figures below follow the datasheet (doc/datasheet.rst), which also gives the
 fitted model at every corner and the plots. They are from `signoff run signoff/emmol.toml`. The five drawn
 cells (layout/) carry the capacitance of their extracted layouts: the bias mirror and the resistor pair run
 from Magic's extraction, and the input array, the core and the replica from their schematic unit devices
-with that capacitance (scripts/wired_netlist.py). The DAC, the comparator and the output match are not drawn
-and run from their schematics, and Lg, Ls, Ld and the match inductor are lumped models with a Q of 10 at
-915 MHz. signoff prints these rows as met on the schematic, because some blocks in each run are schematics.
+with that capacitance (scripts/wired_netlist.py). Every MOS of the drawn cells is at the kit's post-layout
+setting (pre_layout=0), as Magic writes it. The DAC, the comparator and the output match are not drawn and
+run from their schematics, and Lg, Ls, Ld and the match inductor are lumped models with a Q of 10 at 915 MHz.
+signoff prints these rows as met on the schematic, because some blocks in each run are schematics.
+
+The post-layout view leaves the gate's coupling to its contacts and straps to the extraction, of which Magic
+finds only a part, so the drawn input device's real gate capacitance lies between that view and the same
+netlists with the kit's pre-layout allowance kept (pre_layout=1). The rf bench runs both, and every RF row
+holds in both. Rows marked "allowance" are the second view.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| NF at 915 MHz, 290 K source (dB) | at most 4.0 | 2.48 | 3.03 | 2.10 | 2.07 | rf |
-| S21 at 915 MHz (dB) | at least 8 | 11.36 | 9.97 | 11.88 | 11.80 | rf |
-| S11, worst from 902 to 928 MHz (dB) | at most -10 | -12.32 | -13.44 | -13.11 | -11.15 | rf |
+| NF at 915 MHz, 290 K source (dB) | at most 4.0 | 2.35 | 2.82 | 1.99 | 1.97 | rf |
+| NF at 915 MHz, allowance (dB) | at most 4.0 | 2.57 | 3.13 | 2.21 | 2.12 | rf |
+| S21 at 915 MHz (dB) | at least 8 | 11.66 | 10.76 | 12.41 | 11.81 | rf |
+| S21 at 915 MHz, allowance (dB) | at least 8 | 10.42 | 9.21 | 10.90 | 10.94 | rf |
+| S11, worst from 902 to 928 MHz (dB) | at most -10 | -16.23 | -20.18 | -22.80 | -13.30 | rf |
+| S11, worst from 902 to 928 MHz, allowance (dB) | at most -10 | -15.18 | -14.09 | -13.31 | -17.08 | rf |
 | stability factor mu, least from 0.1 to 10 GHz | above 1 | 1.0004 | 1.0004 | 1.0004 | 1.0004 | rf |
-| core current after trim (uA) | 552 to 648 | 593.7 | 596.1 | 591.6 | 603.7 | trim |
-| done after enable (us) | at most 20 | 9.50 | 9.50 | 9.50 | 9.50 | trim |
-| sense current after done (uA) | below 1 | 0.070 | 0.024 | 0.008 | 0.250 | trim |
-| total supply power after done (mW) | at most 1.6 | 0.777 | | | | trim |
-| gain of a 915 MHz tone after done (dB) | at least 8 | 11.11 | 9.80 | 11.71 | 11.83 | whole |
-| core current after a 20 us supply ramp (uA) | 552 to 648 | 593.7 | 596.0 | 591.6 | 603.7 | startup |
-| bias loop phase margin, sense path on and off (deg) | at least 45 | 90.8 | 93.7 | 84.9 | 89.3 | bias |
-| model S21 less the transistors' S21 (dB) | at most 0.5 at tt | 0.13 | 0.47 | 0.39 | 0.35 | model |
-| model IIP3 (dBm, stretch) | at least -15 | -12.27 | -12.29 | -11.54 | -12.05 | model |
-| NF less the fitted NFmin (dB, stretch) | at most 0.3 | 0.14 | | | | noisefit |
+| core current after trim (uA) | 552 to 648 | 599.8 | 602.3 | 596.4 | 609.3 | trim |
+| done after enable (us) | at most 20 | 11.50 | 11.50 | 11.50 | 11.50 | trim |
+| sense current after done (uA) | below 1 | 0.070 | 0.024 | 0.008 | 0.249 | trim |
+| total supply power after done (mW) | at most 1.6 | 0.786 | | | | trim |
+| gain of a 915 MHz tone after done (dB) | at least 8 | 11.62 | 10.60 | 12.25 | 11.87 | whole |
+| core current after a 20 us supply ramp (uA) | 552 to 648 | 599.8 | 602.3 | 596.4 | 609.3 | startup |
+| bias loop phase margin, sense path on and off (deg) | at least 45 | 89.6 | 92.7 | 83.7 | 87.8 | bias |
+| largest search residue (DAC steps) | at most 0.1 | 0.019 | 0.010 | 0.019 | 0.046 | residue |
+| M1 against the replica, sense path on (%) | within 0.5 | +0.03 | +0.42 | +0.12 | -0.28 | replica |
+| model S21 less the transistors' S21 (dB) | at most 0.5 at tt | 0.48 | 0.14 | 0.02 | 1.03 | model |
+| model IIP3 (dBm, stretch) | at least -15 | -11.16 | -11.46 | -10.37 | -10.45 | model |
+| NF less the fitted NFmin (dB, stretch) | at most 0.3 | 0.26 | | | | noisefit |
 
-The 20-sample mismatch run of the trim bench at tt gives core currents from 579.8 to 620.6 uA. Over 100
+The 20-sample mismatch run of the trim bench at tt gives core currents from 585.5 to 625.3 uA. Over 100
 samples of the array bench at tt, M1 against the replica spreads by a sigma of 1.61%. The noise-parameter
-fit at tt gives an NFmin of 2.34 dB at Zopt = 72.2 + j15.9 ohm and Rn = 20.2 ohm. The logic bench reports
+fit at tt gives an NFmin of 2.09 dB at Zopt = 89.5 + j18.0 ohm and Rn = 22.1 ohm. The logic bench reports
 no failed check and no unknown output, and the routed logic has 48.9 ns of setup slack and 0.10 ns of hold
-slack at the slow and fast corners with a 5% derate, with no route violation. Rows that are not met are
-listed in signoff/pending, with their reasons.
+slack at the slow and fast corners with a 5% derate, with no route violation. The model's S21 agrees with
+the transistors' to 0.48 dB at tt, close to the 0.5 dB limit, and the model reads 1.03 dB low at ff_cold
+(printed only), because it has no drain-to-gate feedback and keeps gm1 real. Rows that are not met are listed in
+signoff/pending, with their reasons.
 
 ![Input array layout](doc/lna_input_array.png)
 
@@ -98,9 +111,10 @@ rising edge that samples en high, 11.5 us after en in the benches, where en rise
 edge. While sense_en is low, the DAC adds half a step, so the held current is centred on the target rather
 than up to one step below it.
 
-The clock is rated at 1 MHz. At 2 MHz the search at tt ends one code lower (code 16, 593.7 uA, against
-code 17 and 606.9 uA at 1 MHz and at 0.5 MHz, `make clock-rates`), because the decisions then fall before
-the replica and the comparator inputs have settled.
+The clock is rated at 1 MHz, where every decision that the logic reads lies within 0.05 DAC step of its
+settled value (residue bench). `make clock-rates` runs the trim bench at tt with a 2 MHz and a 0.5 MHz
+clock as a margin check: all three rates end at code 17 (599.8 uA). Whether a faster clock changes the code
+depends on how near the target sits to a DAC threshold, so the 2 MHz run does not measure settling.
 
 ## Tools
 
