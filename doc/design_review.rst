@@ -262,17 +262,17 @@ After the input match was moved to Ls 2.6 nH and Lg 22 nH, the rf, trim, replica
 run again at the three crossings outside the CI corners (``signoff sim`` of each bench at each crossing,
 drawn cells in the project's netlists). The comparator and bias benches were not rerun.
 
-=================================  ==========  ==========  ===========
-figure                             ff_hot_low  ss_hot_bcs  ff_cold_wcs
-=================================  ==========  ==========  ===========
-rf.nf_db / nf_allowance_db         2.85 / 3.07 2.83 / 3.04 1.98 / 2.21
-rf.s21_db / s21_allowance_db       10.02 / 9.06 10.29 / 9.40 12.18 / 10.61
-rf.s11_db / s11_allowance_db       -12.39 / -17.39 -12.21 / -19.03 -22.66 / -12.96
-trim.core_ua                       600.7       588.8       610.0
-trim.sense_ua                      0.434       0.024       0.249
-replica.ratio_pct                  +0.06       -0.47       +0.49
-residue.residue_steps              0.115       0.011       0.039
-=================================  ==========  ==========  ===========
+============================  ===============  ===============  ===============
+figure                        ff_hot_low       ss_hot_bcs       ff_cold_wcs
+============================  ===============  ===============  ===============
+rf.nf_db / nf_allowance_db    2.85 / 3.07      2.83 / 3.04      1.98 / 2.21
+rf.s21_db / s21_allowance_db  10.02 / 9.06     10.29 / 9.40     12.18 / 10.61
+rf.s11_db / s11_allowance_db  -12.39 / -17.39  -12.21 / -19.03  -22.66 / -12.96
+trim.core_ua                  600.7            588.8            610.0
+trim.sense_ua                 0.434            0.024            0.249
+replica.ratio_pct             +0.06            -0.47            +0.49
+residue.residue_steps         0.115            0.011            0.039
+============================  ===============  ===============  ===============
 
 Every row holds at these crossings except search_settling at ff_hot_low, where the first decision is
 0.115 step from its settled value. It is listed in signoff/pending. replica_systematic now holds at
