@@ -37,19 +37,19 @@ def joined_lines(text):
     return lines
 
 
-def with_allowance(line):
-    """A MOS instance at the kit's pre-layout setting, or None for any other line."""
+def with_setting(line, setting):
+    """A MOS instance with its pre_layout set to setting (0 or 1), or None for any other line."""
     fields = line.split(";")[0].split()
     if not fields or fields[0][0].lower() not in "xm" or not any(MOS_MODEL.fullmatch(f) for f in fields[1:]):
         return None
     kept = []
     for field in fields:
-        setting = SETTING.fullmatch(field)
-        if setting is None:
+        given = SETTING.fullmatch(field)
+        if given is None:
             kept.append(field)
-        elif setting.group(1) not in ("0", "1"):
+        elif given.group(1) not in ("0", "1"):
             raise ViewError(f"unreadable setting {field!r} in {line.strip()!r}")
-    return " ".join(kept + ["pre_layout=1"])
+    return " ".join(kept + [f"pre_layout={setting}"])
 
 
 def allowance_view(text, cells):
@@ -80,7 +80,7 @@ def allowance_view(text, cells):
                 raise ViewError(f".ends outside a subcircuit: {line.strip()!r}")
             inside = None
         elif inside in wanted:
-            device = with_allowance(line)
+            device = with_setting(line, 1)
             if device is not None:
                 line = device
                 changed[inside] += 1

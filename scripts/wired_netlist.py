@@ -2,12 +2,11 @@
 """Schematic devices with the extracted wiring capacitance"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-
-MOS_MODEL = re.compile(r"sg13_(lv|hv)_(nmos|pmos)")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from emmol.views import ViewError, with_setting  # noqa: E402
 
 
 class NetlistError(RuntimeError):
@@ -53,11 +52,7 @@ def instance_nets(line):
 
 def post_layout(line):
     """A MOS instance at the kit's post-layout setting, which leaves the gate's wiring to the extraction."""
-    fields = line.split()
-    if not any(MOS_MODEL.fullmatch(field) for field in fields[1:]):
-        return line
-    kept = [field for field in fields if not field.lower().startswith("pre_layout=")]
-    return " ".join(kept + ["pre_layout=0"])
+    return with_setting(line, 0) or line
 
 
 def wired_netlist(cell, schematic, extracted):
@@ -102,7 +97,7 @@ def main():
     try:
         pins, devices, kept, dropped, total, share = wired_netlist(arguments.cell, arguments.schematic,
                                                                    arguments.extracted)
-    except (NetlistError, OSError, ValueError) as error:
+    except (NetlistError, ViewError, OSError, ValueError) as error:
         sys.exit(f"wired_netlist: {error}")
 
     # MOS devices are written at pre_layout=0, as Magic writes them.
