@@ -52,15 +52,16 @@ kit:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech" || { echo "make: PDK_ROOT is $(PDK_ROOT), which holds no ihp-sg13g2 kit" >&2; exit 1; }
 
 # draw the leaf cells with the kit's PCells, one cell at a time
-CELLS ?= lna_input_array lna_core lna_replica lna_bias_mirror lna_rppd_pair
+CELLS ?= lna_input_array lna_core lna_replica lna_bias_mirror lna_rppd_pair lna_dac lna_comparator lna_output_match lna_dc_block
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 layout: kit
 	@for cell in $(CELLS); do klayout -zz -r layout/draw.py -rd cells=$$cell || exit 1; done
 
-# join the schematic's devices of the three largest drawn cells with their extracted wiring capacitance
-# Magic extracts a device for every finger, which makes the whole-circuit runs several times longer.
-WIRED := lna_input_array lna_core lna_replica
+# join the schematic's devices of the largest drawn cells with their extracted wiring capacitance
+# Magic extracts a device for every finger, which makes the whole-circuit runs several times longer, and
+# renumbers the DAC's sink switch, whose current the command benches read.
+WIRED ?= lna_input_array lna_core lna_replica lna_dac
 netlists: layout
 	@for cell in $(WIRED); do \
 		$(SIGNOFF) extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \

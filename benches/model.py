@@ -16,7 +16,7 @@ from emmol.model_fit import (FitError, block_deck, fit_core, instance_lines, int
 LNA = ROOT / "spice" / "lna.sp"
 MIRROR = ROOT / "spice" / "lna_bias_mirror.sp"
 CORE = ("xarray", "xcore")
-NETWORK = ("xcblk", "xlg", "xwg1", "xls", "xld", "xmatch")
+NETWORK = ("xcblk", "xlg", "xwg1", "xls", "xld", "xlm", "xmatch")
 
 # two tones 10 MHz apart about 915 MHz, and their lower and upper IM3 products
 TONES_HZ = (910e6, 920e6)

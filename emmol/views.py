@@ -15,14 +15,26 @@ class ViewError(RuntimeError):
 
 
 def drawn_cells(configuration=CONFIGURATION):
-    """Names of the cells that the configuration simulates from a layout."""
+    """Names of the cells that the configuration simulates from a layout and whose schematic holds a MOS.
+
+    A drawn cell of capacitors alone has no gate capacitance to change."""
     try:
         cells = tomllib.loads(Path(configuration).read_text()).get("cell", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ViewError(f"{configuration} can't be read: {error}") from None
-    names = [cell["name"] for cell in cells if "layout" in cell]
+    names = []
+    for cell in cells:
+        if "layout" not in cell:
+            continue
+        schematic = ROOT / cell.get("schematic", "")
+        try:
+            text = schematic.read_text()
+        except OSError as error:
+            raise ViewError(f"the schematic of {cell['name']} can't be read: {error}") from None
+        if any(with_setting(line, 0) is not None for line in joined_lines(text)):
+            names.append(cell["name"])
     if not names:
-        raise ViewError(f"{configuration} lists no drawn cell")
+        raise ViewError(f"{configuration} lists no drawn cell with a MOS")
     return names
 
 

@@ -14,6 +14,10 @@ MODULES = {
     "lna_replica": "layout.replica",
     "lna_bias_mirror": "layout.bias_mirror",
     "lna_rppd_pair": "layout.rppd_pair",
+    "lna_dac": "layout.dac",
+    "lna_comparator": "layout.comparator",
+    "lna_output_match": "layout.output_match",
+    "lna_dc_block": "layout.output_match:draw_dc_block",
 }
 
 names = globals().get("cells", " ".join(MODULES)).split()
@@ -23,4 +27,5 @@ for name in names:
         print(f"layout: no drawing for {name}", file=sys.stderr)
         raise SystemExit(1)
     print(f"layout: drawing {name}", flush=True)
-    importlib.import_module(MODULES[name]).draw().write()
+    module, _, function = MODULES[name].partition(":")
+    getattr(importlib.import_module(module), function or "draw")().write()

@@ -4,8 +4,7 @@
 .subckt lna_open rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss bdrain_array bdrain_mirror
 
 * input DC block and gate inductor
-* 10 pF is -17 ohm at 915 MHz, absorbed into Lg
-xcblk rfin g1 cap_cmim w=81.6u l=81.6u
+xcblk rfin g1 lna_dc_block
 xlg g1 g ind_q10 l=22n
 
 * matched input array, RF core and its lumped inductors
@@ -15,7 +14,10 @@ xarray g x s bias rdrain rsource bdrain_array bsource vss lna_input_array
 xcore g s d x vdd_rf cex0 cex1 cex2 vss lna_core
 xls s vss ind_q10 l=2.6n
 xld vdd_rf d ind_q10 l=38n
-xmatch d rfout vss lna_output_match
+
+* output match, its series inductor lumped with a Q of 10
+xlm d m ind_q10 l=34n
+xmatch d m rfout vss lna_output_match
 
 * bias and trim path
 xmirror ibias bias g bdrain_mirror bsource vdd vss lna_bias_mirror

@@ -64,6 +64,11 @@ xinn5 node_r inn_f tail vss sg13_lv_nmos w=4u l=1u ng=1
 xinn6 node_r inn_f tail vss sg13_lv_nmos w=4u l=1u ng=1
 xinn7 node_r inn_f tail vss sg13_lv_nmos w=4u l=1u ng=1
 xinn8 node_r inn_f tail vss sg13_lv_nmos w=4u l=1u ng=1
+* row ends of the pair array, tied off
+xindummy1 vss vss vss vss sg13_lv_nmos w=4u l=1u ng=1
+xindummy2 vss vss vss vss sg13_lv_nmos w=4u l=1u ng=1
+xindummy3 vss vss vss vss sg13_lv_nmos w=4u l=1u ng=1
+xindummy4 vss vss vss vss sg13_lv_nmos w=4u l=1u ng=1
 
 * Cross-coupled pair, NMOS
 xlatnl1 lat_l lat_r node_l vss sg13_lv_nmos w=4u l=1u ng=2   ; largest offset term after the pair
@@ -117,14 +122,5 @@ xresetn2 resetsrc hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * drives the logic input and wiring
 xoutp out hold_n vdd_cal vdd_cal sg13_lv_pmos w=2u l=0.13u ng=1
 xoutn out hold_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-* estimated wire loads, alike on both sides
-xwnodel node_l vss cparasitic c=3f
-xwnoder node_r vss cparasitic c=3f
-xwlatl lat_l vss cparasitic c=3f
-xwlatr lat_r vss cparasitic c=3f
-xwtail tail vss cparasitic c=3f
-xwstrobe strobe vss cparasitic c=5f
-xwout out vss cparasitic c=5f
 
 .ends lna_comparator

@@ -83,6 +83,32 @@ xns46 sinkd iref sinks vss sg13_lv_nmos w=2u l=20u ng=1
 xns47 sinkd iref sinks vss sg13_lv_nmos w=2u l=20u ng=1
 xns48 sinkd iref sinks vss sg13_lv_nmos w=2u l=20u ng=1
 xns49 sinkd iref sinks vss sg13_lv_nmos w=2u l=20u ng=1
+
+* dummies of the same long unit on vss, at both ends of every row of the array
+xnd0 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd1 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd2 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd3 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd4 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd5 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd6 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd7 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd8 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd9 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd10 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd11 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd12 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd13 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd14 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd15 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd16 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd17 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd18 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd19 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd20 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+xnd21 vss vss vss vss sg13_lv_nmos w=2u l=20u ng=1
+
+* sink switches
 xnss sinks sensed vss vss sg13_lv_nmos w=20u l=0.13u ng=10    ; about 10 x the copy, full gate drive, far below 10 nA when off
 xnsd b sensed sinkd vss sg13_lv_nmos w=20u l=0.13u ng=10       ; drain side switch, same size
 
@@ -144,6 +170,17 @@ xpi1 idle1 pref idle0 vdd sg13_lv_pmos w=2u l=2u ng=1
 xpis ibias sensed idle1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; small, carries half a step
 xnid idle1 sensed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; dumps the half step while sense_en is high
 
+* dummies of the same unit on vdd, at the row ends, opposite bit 0 and on the outermost free pair
+xpd0 vdd vdd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xpd1 vdd vdd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xpd2 vdd vdd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xpd3 vdd vdd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xpd4 vdd vdd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xpd5 vdd vdd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xpd6 vdd vdd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xpd7 vdd vdd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+xpd8 vdd vdd vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+
 * bit 0
 xpc0_0 bit0 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1   ; current unit, 0.9 uA
 xps0 ibias codeb0 bit0 vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; switch, width scaled with the bit
@@ -193,12 +230,5 @@ xpc4_13 bit4 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xpc4_14 bit4 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xpc4_15 bit4 pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xps4 ibias codeb4 bit4 vdd sg13_lv_pmos w=16u l=0.13u ng=8   ; switch, width scaled with the bit
-
-* estimated wire loads
-xwpref pref vss cparasitic c=30f
-xwiref iref vss cparasitic c=25f
-xwsinkd sinkd vss cparasitic c=25f
-xwsinks sinks vss cparasitic c=20f
-xwibias ibias vss cparasitic c=25f
 
 .ends

@@ -144,7 +144,14 @@ def test_configured_cells_are_described(tmp_path):
     (tmp_path / "cells.spice").write_text(configured_cells())
     line = plots.netlist_of([tmp_path], plots.read_config())
     assert "core" in line and "extracted, capacitance only" in line
-    assert line.endswith("from schematic") and "comparator" in line.split(";")[1]
+    assert "comparator" in line and "from schematic" not in line
+
+
+def test_schematic_cells_are_named(tmp_path):
+    (tmp_path / "cells.spice").write_text("* lna_input_array, extracted by Magic\n.subckt lna_input_array a\n.ends\n"
+                                          "* lna_dac\n.subckt lna_dac a b\n.ends\n")
+    line = plots.netlist_of([tmp_path], CONFIG)
+    assert line.endswith("from schematic") and "dac" in line.split(";")[1]
 
 
 @pytest.mark.parametrize("text, message", [

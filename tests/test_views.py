@@ -19,7 +19,7 @@ def mos_lines(text, setting):
 
 
 def test_drawn_cells_come_from_the_layout_key():
-    print("reading the drawn cells from a configuration")
+    print("reading the drawn cells with a MOS from a configuration")
     assert drawn_cells(CASES / "views_config.toml") == CELLS
     assert "lna_input_array" in drawn_cells()
 
@@ -63,3 +63,5 @@ def test_garbled_or_missing_netlists_fail():
         allowance_view(NETLIST.replace("X0 out gate vdd vdd sg13_lv_pmos", "X0 out gate vdd vdd rppd"), CELLS)
     with pytest.raises(ViewError):
         drawn_cells(CASES / "absent.toml")
+    with pytest.raises(ViewError):
+        drawn_cells(CASES / "views_missing_schematic.toml")

@@ -2,13 +2,18 @@ kind = "models"
 
 [[cell]]
 name = "pair_cell"
-schematic = "spice/pair_cell.sp"
+schematic = "tests/cases/views_cells.spice"
 layout = "build/gds/pair_cell.gds"
 
 [[cell]]
 name = "header_cell"
-schematic = "spice/header_cell.sp"
+schematic = "tests/cases/views_cells.spice"
 layout = "build/gds/header_cell.gds"
+
+[[cell]]
+name = "cap_cell"
+schematic = "tests/cases/views_cap_cell.sp"
+layout = "build/gds/cap_cell.gds"
 
 [[cell]]
 name = "bias_cell"
