@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/sar_cal_cosim.vvp
 
-.PHONY: all rtl model logic flow whole test pytest signoff synth deps clean layout netlists plots kit
+.PHONY: all rtl model logic flow whole test pytest signoff synth deps clean layout netlists plots kit snapshot
 
 all: whole
 
@@ -68,6 +68,10 @@ netlists: layout
 		$(PYTHON) scripts/wired_netlist.py $$cell --schematic spice/$$cell.sp \
 			--extracted build/extracted/$$cell.spice --out build/netlists/$$cell.spice || exit 1; \
 	done
+
+# draw the datasheet's picture of every drawn cell into doc/layout.png
+snapshot: layout
+	klayout -zz -r layout/snapshot.py -rd cells="$(CELLS)" -rd out=doc/layout.png
 
 # install the Python packages that the tests import, where they are missing
 deps:

@@ -13,9 +13,9 @@ Key figures at the typical corner (rf and trim benches, drawn cells extracted, p
 ======================================  ===========  ==============
 figure                                  value        limit
 ======================================  ===========  ==============
-noise figure at 915 MHz                 2.35 dB      at most 4.0 dB
+noise figure at 915 MHz                 2.36 dB      at most 4.0 dB
 gain S21 at 915 MHz                     11.66 dB     at least 8 dB
-input return loss S11, 902 to 928 MHz   -16.23 dB    at most -10 dB
+input return loss S11, 902 to 928 MHz   -15.77 dB    at most -10 dB
 core current after trim                 599.8 uA     552 to 648 uA
 total supply power after done           0.786 mW     at most 1.6 mW
 done after enable                       11.50 us     at most 20 us
@@ -102,7 +102,7 @@ DAC adds half a step, so the held current is centred on the target instead of up
 Dropping en at any time returns every output to its reset value at once (code 16, sense_en and done low).
 Raise en again to repeat the search. The Cex code is static and is not part of the search.
 
-The clock is rated at 1 MHz. Every decision that the logic reads then lies within 0.05 DAC step of the
+The clock is rated at 1 MHz. Every decision that the logic reads then lies within 0.07 DAC step of the
 value that its code settles to (residue bench, at most 0.1 step at every corner). At tt the search ends at
 code 17 with a 2 MHz, 1 MHz or 0.5 MHz clock (make clock-rates), but the settling is rated at 1 MHz only.
 
@@ -114,14 +114,14 @@ code 17 with a 2 MHz, 1 MHz or 0.5 MHz clock (make clock-rates), but the settlin
 Results
 -------
 
-Each figure below comes from ``signoff run signoff/emmol.toml``. In every transistor run the five drawn
-cells carry the capacitance of their extracted layouts. The bias mirror and the resistor pair run from
-Magic's extraction, and the input array, the core and the replica from their schematic unit devices with
-every capacitor of their extraction (scripts/wired_netlist.py), because Magic's device for every finger made
-the runs four times longer. Every MOS of the drawn cells is at the kit's post-layout setting
-(pre_layout=0). The DAC, the comparator and the output match run from their schematics, and the inductors
-are lumped. The netlist column names this as extracted. Rows marked allowance repeat the RF figures from the
-same state with the drawn cells' MOS at the kit's pre-layout allowance (pre_layout=1), the other end of the
+Each figure below comes from ``signoff run signoff/emmol.toml``. Every block is drawn, and every
+transistor run simulates the extracted layouts, capacitance only. The bias mirror, the resistor pair, the
+comparator, the output match and the input DC block run from Magic's extraction, and the input array, the
+core, the replica and the DAC from their schematic unit devices with every capacitor of their extraction
+(scripts/wired_netlist.py), because Magic's device for every finger made the runs four times longer and
+renumbers the devices that the benches read. Every MOS is at the kit's post-layout setting (pre_layout=0).
+The inductors are lumped. The netlist column names this as extracted. Rows marked allowance repeat the RF
+figures from the same state with the drawn cells' MOS at the kit's pre-layout allowance (pre_layout=1), the other end of the
 drawn input device's gate capacitance. Model rows come from the Verilog-A core model fitted in the same run.
 
 .. list-table::
@@ -138,8 +138,8 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - netlist
    * - NF at 915 MHz, 290 K source
      - at most 4.0 dB
-     - 2.35
-     - 2.82
+     - 2.36
+     - 2.83
      - 1.99
      - 1.97
      - rf
@@ -155,33 +155,33 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
    * - S21 at 915 MHz
      - at least 8 dB
      - 11.66
-     - 10.76
-     - 12.41
-     - 11.81
+     - 10.73
+     - 12.39
+     - 11.83
      - rf
      - extracted
    * - S21 at 915 MHz, allowance
      - at least 8 dB
-     - 10.42
-     - 9.21
-     - 10.90
-     - 10.94
+     - 10.43
+     - 9.19
+     - 10.89
+     - 10.97
      - rf
      - extracted
    * - S11, worst from 902 to 928 MHz
      - at most -10 dB
-     - -16.23
-     - -20.18
-     - -22.80
-     - -13.30
+     - -15.77
+     - -19.54
+     - -21.94
+     - -12.95
      - rf
      - extracted
    * - S11, worst from 902 to 928 MHz, allowance
      - at most -10 dB
-     - -15.18
-     - -14.09
-     - -13.31
-     - -17.08
+     - -15.73
+     - -14.58
+     - -13.75
+     - -17.70
      - rf
      - extracted
    * - stability factor mu, least from 0.1 to 10 GHz
@@ -204,7 +204,7 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - 552 to 648
      - 599.8
      - 602.3
-     - 596.4
+     - 596.5
      - 609.3
      - trim
      - extracted
@@ -218,10 +218,10 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - extracted
    * - sense current after done, uA
      - at most 1
-     - 0.070
-     - 0.024
-     - 0.008
-     - 0.249
+     - 0.052
+     - 0.005
+     - -0.003
+     - 0.228
      - trim
      - extracted
    * - total supply power after done, mW
@@ -235,33 +235,33 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
    * - gain of a 915 MHz tone after done, dB
      - at least 8
      - 11.62
-     - 10.60
-     - 12.25
-     - 11.87
+     - 10.58
+     - 12.22
+     - 11.89
      - whole
      - extracted
    * - core current after a 20 us supply ramp, uA
      - 552 to 648
      - 599.8
      - 602.3
-     - 596.4
+     - 596.5
      - 609.3
      - startup
      - extracted
    * - bias loop phase margin, sense path on and off, deg
      - at least 45
-     - 89.6
+     - 90.0
      - 92.7
-     - 83.7
-     - 87.8
+     - 82.1
+     - 88.6
      - bias
      - extracted
    * - largest search residue, DAC steps
      - at most 0.1
-     - 0.019
-     - 0.010
-     - 0.019
-     - 0.046
+     - 0.030
+     - 0.018
+     - 0.017
+     - 0.063
      - residue
      - extracted
    * - M1 against the replica at code 16, %
@@ -274,38 +274,41 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - extracted
    * - comparator trip point against the balance, %
      - -0.7 to 0.7
-     - -0.14
+     - -0.09
      -
      - -0.07
      -
      - comparator
-     - schematic
+     - extracted
    * - model S21 less the transistors' S21, dB
      - at most 0.5 at tt
-     - 0.48
+     - 0.47
      - 0.14
-     - 0.02
-     - 1.03
+     - 0.01
+     - 1.02
      - model
      - model and extracted
    * - IIP3 of the model, dBm (stretch)
      - at least -15
      - -11.16
      - -11.46
-     - -10.37
-     - -10.45
+     - -10.38
+     - -10.44
      - model
      - model
    * - NF less the fitted NFmin, dB (stretch)
      - at most 0.3
-     - 0.26
+     - 0.27
      -
      -
      -
      - noisefit
      - extracted
 
-The 20-sample mismatch run of the trim bench at tt gives core currents from 585.5 to 625.3 uA.
+The 20-sample mismatch run of the trim bench at tt gives core currents from 584.8 to 634.3 uA. The
+comparator's own configuration gives an offset sigma of 1.28 mV over 20 samples at tt, and the DAC's own
+configuration a spread of its reference sink of 0.14% (sigma over mean, 20 samples), both on the drawn
+cells.
 Over 100 samples of the array bench at tt, M1 against the replica spreads by a sigma of 1.61% (drawn
 cells extracted).
 
@@ -322,7 +325,7 @@ Noise parameters
 
 The noisefit bench sweeps the source impedance over ten points at 915 MHz and fits the noise parameters
 with emmol/noisefit.py. At tt (drawn cells extracted, post-layout view) NFmin is 2.09 dB at
-Zopt = 89.5 + j18.0 ohm with Rn = 22.1 ohm, and the NF at 50 ohm lies 0.26 dB above NFmin, which shows the
+Zopt = 88.2 + j21.2 ohm with Rn = 22.1 ohm, and the NF at 50 ohm lies 0.27 dB above NFmin, which shows the
 noise match at the core's one current.
 
 .. figure:: noise_circles.png
@@ -382,20 +385,20 @@ compares it with the transistors in the same run.
      - 16.5
      - 22.7
    * - model S21 at 915 MHz, dB
-     - 11.19
-     - 10.89
-     - 12.39
-     - 10.78
+     - 11.20
+     - 10.87
+     - 12.37
+     - 10.80
    * - transistors' S21 at 915 MHz, dB
      - 11.66
-     - 10.76
-     - 12.41
-     - 11.81
+     - 10.73
+     - 12.39
+     - 11.83
    * - model S11, worst from 902 to 928 MHz, dB
-     - -12.89
-     - -14.65
-     - -15.51
-     - -11.58
+     - -12.51
+     - -14.20
+     - -15.02
+     - -11.28
    * - model NF at 915 MHz, dB
      - 2.39
      - 2.91
@@ -404,18 +407,18 @@ compares it with the transistors in the same run.
    * - model IIP3, dBm
      - -11.16
      - -11.46
-     - -10.37
-     - -10.45
+     - -10.38
+     - -10.44
    * - IM3 slope over 6 dB of input, dB
      - 17.87
      - 17.90
      - 17.90
-     - 17.86
+     - 17.87
 
-The model's S21 lies within 0.5 dB of the transistors' at tt (0.48 dB), ss_hot and ss_cold, and reads
-1.03 dB low at ff_cold, where the row does not apply. Its NF reads 0.01 to 0.09 dB above the transistors',
+The model's S21 lies within 0.5 dB of the transistors' at tt (0.47 dB), ss_hot and ss_cold, and reads
+1.02 dB low at ff_cold, where the row does not apply. Its NF reads 0.01 to 0.09 dB above the transistors',
 because its one noise source lacks M1's induced gate noise and its correlation. Its S11 differs from the
-transistors' by up to 3.3 dB, because the model has no reverse transmission and keeps gm1 real, so take the
+transistors' by up to 6.9 dB, because the model has no reverse transmission and keeps gm1 real, so take the
 input match from the transistor figures above. With Ls at 2.6 nH the missing feedback weighs more than it
 did at 1.3 nH, where the model agreed to 0.13 dB at tt. IIP3 comes from a two-tone run of the model at -42
 and -36 dBm for each tone, which the bench accepts only when IM3 rises by 18 +- 1 dB between them. The same
@@ -447,22 +450,41 @@ lna_core           3683.3      cascode M2, Cex bank and switches, cascode gate b
 lna_bias_mirror    4198.4      MB's cascode copy, level shift, gate drive, start-up sink, Rfeed
 lna_replica        2165.9      MR's cascode and source resistor
 lna_rppd_pair      1440.0      R_a and R_b in one row with dummies, PMOS header
+lna_dac            37594.6     diode and 10 x iref sink in one long-unit array, code sources in one
+                               PMOS array, switches, input inverters, 2 pF hold capacitor
+lna_comparator     8698.5      cross-coupled input pair, balance resistors, mirrored input
+                               capacitors and latch halves, strobe gate, SR latch
+lna_output_match   11819.9     shunt capacitor at the drain, output DC block (two 5 pF units)
+lna_dc_block       8146.3      input DC block (two 5 pF units)
 =================  ==========  ==================================================================
 
-.. figure:: lna_input_array.png
+The areas are those that signoff prints for each cell's own configuration. The layout scripts check the
+matching that each cell needs and fail beyond their limits:
 
-   The input array. M1's and the replica's units are interleaved about one centroid, with MB's two units at
-   its centre and a ring of dummies. The layout script checks that the three centroids agree and that M1's
-   and the replica's source paths (0.358 and 0.349 ohm) differ by less than 0.3 ohm.
+- The input array's M1, MR and MB share one centroid, and M1's and MR's source paths (0.358 and 0.349 ohm)
+  differ by less than 0.3 ohm.
+- The resistor pair's R_a and R_b share one centroid, and its wiring moves R_b/R_a by +0.028% (limit 0.05%).
+- The DAC's reference diode (5 units) and sink (50 units) share one centroid in an array of 11 rows of five
+  long units with dummies at both ends of every row. Every group of two or more PMOS code units sits on the
+  reference diode's centroid, and bit 0's single unit sits one column from it. The sources of the diode's
+  and the sink's switches lie 16 uV apart at their currents (limit 50 uV).
+- The comparator's two input sides share one centroid in two rows of eight, and its input capacitors,
+  latch halves and node wiring are mirror images about one axis.
+
+.. figure:: layout.png
+
+   The drawn cells, each at the same scale (``make snapshot``). Lg, Ls, Ld and the match inductor
+   are lumped and not drawn.
 
 What is not covered
 -------------------
 
-The DAC, the comparator and the output match are not drawn, so their rows are met on their schematics with
-estimated wire loads. Extraction is capacitance only, and the inductors are ideal Q = 10 models with no
+Extraction is capacitance only, so the wiring resistance in matched paths is computed by the layout scripts, and the inductors are ideal Q = 10 models with no
 substrate coupling. On Magic's netlist of every finger the rf bench reads 0.5 dB less S21 and 0.8 dB more
 return loss at tt (S11 -13.09 dB) than on the unit devices that CI uses, because the transistor model adds
-some capacitance once for each device. Both netlists meet every row. At the crossing of the slow process at 85 C and 1.14 V with best-case passives, the
-replica's systematic error is -0.508% against +-0.5% (replica bench, drawn cells extracted, outside CI), so
-that case is listed as unmet in signoff/pending. ngspice has no periodic noise analysis, so the noise of
+some capacitance once for each device. Both netlists meet every row. The DAC's reference sink runs 1.9% above ten times its
+diode at ff_cold, because its drain sits 0.21 V above the diode's (dac bench, drawn DAC), which is most of
+the +1.55% that the trim reads there. The core current row holds, and the miss of the plan's 0.5%
+systematic trim budget is listed in signoff/pending, as is the search residue at the fast, hot, low-supply
+crossing. ngspice has no periodic noise analysis, so the noise of
 the clocked sense path is not simulated; it is off after done.

@@ -4,7 +4,8 @@ Design notes
 Each design failure met while building Emmol is kept here with its cause and its fix. Figures name the
 bench, the corner and the netlist that showed them. Up to the section on the matched array every figure is
 from the schematic. From there on, the five drawn cells run from their extracted layouts (capacitance only)
-and the DAC, comparator and output match from their schematics.
+and the DAC, comparator and output match from their schematics, and from the section on the last drawn
+cells on, every cell runs from its extracted layout.
 
 RF core sizing
 --------------
@@ -327,3 +328,121 @@ The logic bench stopped the Icarus run after 120 s, and the flow bench killed th
 Both limits depended on the machine's load. The testbench now stops itself after 4000 clock cycles (a full
 run takes 2892) and prints a line that the bench counts as a failure, and the flow runs to its end, bounded
 by the flow bench's ``minutes`` in signoff/emmol.toml.
+
+The last drawn cells
+--------------------
+
+The DAC, the comparator, the output match's two capacitors and the input DC block were drawn last, so that
+every cell of the whole-circuit runs now comes from an extracted layout and ind_q10 is given to signoff as a
+model. The match inductor moved from the output match's subcircuit to the top, beside Lg, Ls and Ld, because
+a drawn cell keeps no lumped inductor. The input DC block is its own cell, lna_dc_block.
+
+Before every bench was wired to the new cells, one trim and one rf run at tt were timed with the DAC drawn
+(``signoff sim``, one run each, while other runs shared the machine). The trim run with the schematic DAC
+was not timed alone. Magic's netlist of the DAC has 209 devices
+against the schematic's 180, because it writes one device for every finger of the sink switches and the
+bit switches. The comparator has 73 against 68, and the two capacitor cells have their schematic's devices.
+
+===========================================  =======  =====  ======
+DAC netlist                                  devices  trim   rf
+===========================================  =======  =====  ======
+schematic (before drawing)                   149      --     50 s
+Magic's                                      209      50 s   fails
+project's (schematic units, Magic's wiring)  180      49 s   55 s
+===========================================  =======  =====  ======
+
+The time does not choose here. The rf, model, replica and noisefit benches read the replica's current as the
+vdd_cal current less the reference sink's, at the sink's drain switch by instance name, and Magic renumbers
+that switch. The DAC therefore runs from the project's netlist (build/netlists/lna_dac.spice), as the input
+array, the core and the replica do, and the dac_sink_40 fault rebuilds it. The comparator, the output match
+and the DC block run from Magic's netlist. A whole ``signoff run signoff/emmol.toml`` took 9.6 minutes on
+8 cores (454 s for the rows, 121 s for the faults).
+
+DAC hold node
+-------------
+
+With the DAC first drawn, the trim at tt ended at code 16 and 586.9 uA where the schematic gives code 17 and
+599.8 uA (trim and rf benches). The core current with the sense path on at code 17 was 604.3 uA against
+593.0 uA on the schematic. The hold node, which keeps the DAC's step reference while sense_en is high, rose
+by 3.2 mV when sense_en rose, where the schematic's node falls by 0.13 mV. Its Metal3 rails and Metal4 trunk
+ran in the middle of the rail order, beside b, sensed and ibias, with 5.1, 3.8 and 2.7 fF of coupling, and its
+drops ran beside the track switches' gate drops. That coupling undid the cancellation of the two track
+switches' gate charge. The hold rails now run at the end of each row between vdd and vss rails, its trunk at
+the outer edge beside vss, and the sense rails at the top of each row. Each of those couplings is now under
+0.35 fF, the hold node moves by -0.18 mV, and the trim ends at code 17 with 599.8 uA.
+
+DAC layout checks
+-----------------
+
+- The reference sink's source switch carries 100 uA, and the first drawing took it through single vias and
+  0.3 um rails, about 1.5 to 3.6 mV of source drop that the capacitance-only extraction cannot show. At about
+  0.65% of sink ratio per millivolt that is 1 to 2.5% of trimmed current. The diode's and the sink's source
+  switches now share one source plate, with their drains on via plates of 4 and 40 cuts a level, so both drop
+  alike at their 1 to 10 currents. The layout script adds up squares and vias, prints the offset between the
+  diode's and the sink's sources (+16 uV) and fails beyond 50 uV.
+- The TopMetal1 strap to the hold capacitor, 1 um wide, failed TM1.a and TV1.d. It is 2 um wide.
+- A redraw left the hold capacitor's top plate open in LVS, because the strap no longer reached it. The
+  capacitor is now placed from the row's lowest rail.
+
+DAC reference sink against its diode
+------------------------------------
+
+The DAC's own bench holds b at 0.85 V and prints the sink's current over the diode's. On the drawn cell it
+reads 10.070, 9.969 and 10.187 at tt, ss_hot and ff_cold, with the sink's drain 89, -37 and 213 mV from the
+diode's. The sink's drain switch has its gate at vdd, so it acts as a cascode and holds the sink's drain near
+vdd less its own gate voltage, while the diode's drain sits at its gate voltage, and the long unit's current
+moves by about 8% per volt of drain voltage. With the drain switch shorted and b held at the diode's voltage
+the ratio is 9.995, 9.997 and 9.991. The error moves the trimmed current one for one, and it is most of the
++1.55% that the trim bench reads at ff_cold (609.3 uA). The core_current row holds with room, but the plan's
+systematic trim budget of 0.5% does not hold at ff_cold. A fix needs the diode's drain at the sink's, for
+example a cascode bias for both from a diode-connected copy of the drain switch, and is not made here. The
+cell's own row holds the random part instead (sink_ratio_mismatch, sigma over mean of 20 samples at tt,
+0.14% against 0.5%), and the systematic part is listed in signoff/pending.
+
+Comparator layout
+-----------------
+
+- The two rows of the input pair face each other across their drain tracks, and both first took their drain
+  from the same stripe, so node_l and node_r shorted in every column. The second row now takes its drain from
+  its outer stripe.
+- With the pair cross-coupled about one centroid, the drawn comparator still showed +1.49 mV of offset at
+  tt against -0.19 mV on the schematic (comparator_offset bench). The single-net tracks beside the node
+  tracks (tail and strobe) covered node_l's half but only part of node_r's, which gave node_l 1.8 fF more to
+  the tail and 0.7 fF more to the strobe. Every such track now runs evenly about the axis, node_l and node_r
+  carry 23.70 and 23.59 fF, and the offset is back to -0.19 mV.
+- The PMOS rows of the strobe gate and of the set-reset latch are wider than 20 um and had a well tie at one
+  end (LU.a). Each now has a tie at both ends.
+
+Output match and DC block
+-------------------------
+
+One cap_cmim of 81.6 um by 81.6 um (6659 um2) failed MIM.g, which allows at most 5625 um2 in one device. Each
+10 pF block is now two repeated units of 57.68 um (9.9994 pF). The series blocks have their top plates on
+the inner nodes (m, g1) and their Metal5 plates, with about 60 fF to the substrate, on the 50 ohm ports,
+where that capacitance adds to the pad's own instead of sitting inside the match. The rf bench at tt, with
+the two capacitor cells drawn and the DAC and comparator still schematic, gave S11 -15.77 dB against
+-16.26 dB with the undrawn blocks, and the same NF and S21 to 0.01 dB.
+
+The allowance view changes the MOS of every drawn cell, and a cell of capacitors alone has none, so the rf
+bench stopped with 'no MOS found'. emmol/views.py now leaves out a drawn cell whose schematic holds no MOS.
+
+Mismatch on the drawn cells
+---------------------------
+
+The mismatch rows now run on drawn cells. The figures below are from fixed-seed samples at tt, each with
+its netlist. Magic's netlist writes each finger of a multi-finger device as its own device and the project's
+netlists keep the schematic's devices, so the two columns draw different random numbers for the same seed.
+They are two samples of one spread, not a device-by-device comparison.
+
+==============================================================  ===============  ===============
+row, bench                                                      schematic        extracted
+==============================================================  ===============  ===============
+core_current_mismatch, trim (20 samples), uA                    577.8 to 622.4   584.8 to 634.3
+sink_ratio_mismatch, dac (20 samples), sigma over mean          0.19%            0.14%
+comparator_offset_sigma, comparator_offset (20 samples), mV     0.80             1.28
+comparator_offset_sigma, comparator_offset (100 samples), mV    COMPARATOR_SCH   COMPARATOR_EXT
+==============================================================  ===============  ===============
+
+The schematic column of the trim row is ``signoff sim signoff/emmol.toml trim --schematic`` (every cell from
+its schematic), and the extracted column is ``signoff run signoff/emmol.toml``. The other rows are the cells'
+own configurations, run with and without ``--schematic``.

@@ -77,7 +77,7 @@ netlists and the kit's files.
        0.5 ns decision, 3% of a 0.3 V drop.
      - medium
      - Matched cap_cmim of 1 pF or more on both comparator inputs.
-     - comparator_trip row (comparator bench, schematic): -0.14% at tt and -0.11% at ss_cold.
+     - comparator_trip row (comparator bench, drawn comparator extracted): -0.09% at tt and -0.07% at ss_cold (schematic, before drawing: -0.14% and -0.11%).
    * - 10
      - A supply current read with ngspice's sign passes a lone maximum when small, so a header left on
        after done could pass the sense current row.
@@ -91,7 +91,7 @@ netlists and the kit's files.
      - high
      - Each drawn cell gets a configuration of kind analog with DRC, LVS and extraction, and the rf and
        model benches run with the extracted netlists at every corner.
-     - The five drawn cells each have a configuration of kind analog (DRC, LVS and one bench of the cell alone, all SIGNOFF PASS), and emmol.toml simulates their extracted layouts in every bench at every corner. The DAC, comparator and output match are not drawn and stay schematic.
+     - Every block is drawn, and each of the nine cells has a configuration of kind analog (DRC, LVS and one bench of the cell alone, all SIGNOFF PASS). emmol.toml simulates every cell from its extracted layout in every bench at every corner, and ind_q10 is given as a model, so signoff judges every row on extracted netlists.
    * - 12
      - M1, MR and MB in separate cells cannot share a centroid. A 2 mV gradient between M1 and MR moves the
        trimmed core current by about 4%, and no extraction, LVS or random mismatch run shows it.
@@ -105,9 +105,9 @@ netlists and the kit's files.
      - high
      - Circuit faults patch blocks that stay schematic. The reference sink in the DAC built from 40 of its
        50 units must fail core_current. Lg at 12.2 nH in lna.sp comes with the model.
-     - dac_sink_40 fault, run against a copy at every corner before it was committed: trim.core_ua 474.7,
-       479.7, 476.7 and 482.1 uA at tt, ss_hot, ss_cold and ff_cold (schematic), caught by the faults check
-       in CI. lg_12n (Lg at 12.2 nH in lna.sp), run against a copy at every corner before it was committed:
+     - dac_sink_40 fault, now a sizing slip in the DAC's schematic and layout script together (finding 23):
+       trim.core_ua 471.5 to 490.4 uA over tt, ss_hot, ss_cold and ff_cold with the drawn DAC, caught by
+       the faults check in CI (474.7 to 482.1 uA when the DAC was schematic). lg_12n (Lg at 12.2 nH in lna.sp), run against a copy at every corner before it was committed:
        rf.s11_db -3.76, -4.18, -4.39 and -3.35 dB (schematic), caught by the faults check in CI on the
        extracted cells. See the section on the core model for its effect on the model.
    * - 14
@@ -185,7 +185,7 @@ netlists and the kit's files.
      - dac_sink_40 planted only in the DAC's layout script would become a layout fault that LVS refuses.
      - medium
      - When the DAC is drawn, the patch changes lna_dac.sp and the layout script together.
-     - None yet. The DAC is not drawn, and dac_sink_40 still patches its schematic.
+     - dac_sink_40 drops ten sink units from lna_dac.sp and makes ten sink slots of layout/dac.py dummies, and its build entry redraws the DAC and rebuilds its netlist. On a patched copy the DAC's LVS matches uniquely and trim.core_ua reads 483.2 uA at tt. The faults check in CI catches it at every corner (471.5 to 490.4 uA).
 
 Crossings
 ---------

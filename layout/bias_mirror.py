@@ -22,6 +22,22 @@ def shapes_of(canvas, cell, layer):
                   key=lambda box: (box.left, box.bottom))
 
 
+def drop_strap(canvas, straps, net, x, y, rail):
+    """Via1 on the pin at (x, y), a Metal2 strap to the rail at height rail and a Via2 onto it. straps
+    holds the straps drawn so far, and a strap that would touch another net's strap is refused."""
+    reach = VIA / 2 + 0.05
+    low, high = sorted((y, rail))
+    square(canvas, "Via1", x, y, VIA)
+    square(canvas, "Via2", x, rail, VIA)
+    canvas.box("Metal1", x - VIA / 2 - 0.05, y - VIA / 2 - 0.05, x + VIA / 2 + 0.05, y + VIA / 2 + 0.05)
+    canvas.box("Metal2", x - STRAP / 2, low - reach, x + STRAP / 2, high + reach)
+    for other, other_x, other_low, other_high in straps:
+        if other != net and abs(other_x - x) < STRAP + 0.21 and low - reach < other_high + reach \
+                and other_low - reach < high + reach:
+            raise RuntimeError(f"Metal2 drops of {net} and {other} meet at x = {x:.3f} um")
+    straps.append((net, x, low, high))
+
+
 class Rails:
     """Horizontal Metal3 rails, one a net, reached from device pins by Metal2 drops."""
 
@@ -40,21 +56,8 @@ class Rails:
 
     def drop(self, net, x, y):
         """Via1 on the pin at (x, y), a Metal2 strap to the net's rail and a Via2 onto it."""
-        rail = self.y[net]
-        reach = VIA / 2 + 0.05
-        low, high = sorted((y, rail))
-        square(self.canvas, "Via1", x, y, VIA)
-        square(self.canvas, "Via2", x, rail, VIA)
-        self.canvas.box("Metal1", x - VIA / 2 - 0.05, y - VIA / 2 - 0.05, x + VIA / 2 + 0.05, y + VIA / 2 + 0.05)
-        self.canvas.box("Metal2", x - STRAP / 2, low - reach, x + STRAP / 2, high + reach)
+        drop_strap(self.canvas, self.straps, net, x, y, self.y[net])
         self.spans[net].append(x)
-
-        # refuse a strap that would touch another net's strap
-        for other, other_x, other_low, other_high in self.straps:
-            if other != net and abs(other_x - x) < STRAP + 0.21 and low - reach < other_high + reach \
-                    and other_low - reach < high + reach:
-                raise RuntimeError(f"Metal2 drops of {net} and {other} meet at x = {x:.3f} um")
-        self.straps.append((net, x, low, high))
 
     def draw(self, labels=()):
         for net, xs in self.spans.items():

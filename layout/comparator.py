@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from layout.bias_mirror import STRAP, VIA, CONT, resistor, shapes_of, square, tie, upper_stack
+from layout.bias_mirror import VIA, CONT, drop_strap, resistor, shapes_of, square, tie, upper_stack
 from layout.common import Canvas
 
 AXIS = 0.0
@@ -187,20 +187,7 @@ class Bus:
 
     def drop(self, net, x, y, track=None):
         """Via1 on the pin at (x, y), a Metal2 strap to the net's track and a Via2 onto it."""
-        rail = self.reach(net, x, track)
-        reach = VIA / 2 + 0.05
-        low, high = sorted((y, rail))
-        square(self.canvas, "Via1", x, y, VIA)
-        square(self.canvas, "Via2", x, rail, VIA)
-        self.canvas.box("Metal1", x - VIA / 2 - 0.05, y - VIA / 2 - 0.05, x + VIA / 2 + 0.05, y + VIA / 2 + 0.05)
-        self.canvas.box("Metal2", x - STRAP / 2, low - reach, x + STRAP / 2, high + reach)
-
-        # refuse a strap that would touch another net's strap
-        for other, other_x, other_low, other_high in self.straps:
-            if other != net and abs(other_x - x) < STRAP + 0.21 and low - reach < other_high + reach \
-                    and other_low - reach < high + reach:
-                raise RuntimeError(f"Metal2 drops of {net} and {other} meet at x = {x:.3f} um")
-        self.straps.append((net, x, low, high))
+        drop_strap(self.canvas, self.straps, net, x, y, self.reach(net, x, track))
 
     def riser(self, net, x, y, bottom="Metal2", track=None):
         """A Metal4 line from a point on a lower metal up to the net's track."""

@@ -31,13 +31,14 @@ replica, the reference sink and the comparator are off.
 ## Results
 
 The figures below follow the datasheet (doc/datasheet.rst), which also gives the noise parameters, the
-fitted model at every corner and the plots. They are from `signoff run signoff/emmol.toml`. The five drawn
-cells (layout/) carry the capacitance of their extracted layouts: the bias mirror and the resistor pair run
-from Magic's extraction, and the input array, the core and the replica from their schematic unit devices
-with that capacitance (scripts/wired_netlist.py). Every MOS of the drawn cells is at the kit's post-layout
-setting (pre_layout=0), as Magic writes it. The DAC, the comparator and the output match are not drawn and
-run from their schematics, and Lg, Ls, Ld and the match inductor are lumped models with a Q of 10 at 915 MHz.
-signoff prints these rows as met on the schematic, because some blocks in each run are schematics.
+fitted model at every corner and the plots. They are from `signoff run signoff/emmol.toml`. Every block of
+the circuit is drawn (layout/) and every transistor run simulates the extracted layouts, capacitance only,
+so signoff judges each row on extracted netlists. The bias mirror, the resistor pair, the comparator, the
+output match and the input DC block run from Magic's extraction, and the input array, the core, the replica
+and the DAC from their schematic unit devices with the capacitance of their extraction
+(scripts/wired_netlist.py). Every MOS is at the kit's post-layout setting (pre_layout=0), as Magic writes it.
+Lg, Ls, Ld and the match inductor are lumped models with a Q of 10 at 915 MHz (spice/ind_q10.sp), given to
+signoff as a model, as the kit's own devices are.
 
 The post-layout view leaves the gate's coupling to its contacts and straps to the extraction, of which Magic
 finds only a part, so the drawn input device's real gate capacitance lies between that view and the same
@@ -46,40 +47,62 @@ holds in both. Rows marked "allowance" are the second view.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| NF at 915 MHz, 290 K source (dB) | at most 4.0 | 2.35 | 2.82 | 1.99 | 1.97 | rf |
+| NF at 915 MHz, 290 K source (dB) | at most 4.0 | 2.36 | 2.83 | 1.99 | 1.97 | rf |
 | NF at 915 MHz, allowance (dB) | at most 4.0 | 2.57 | 3.13 | 2.21 | 2.12 | rf |
-| S21 at 915 MHz (dB) | at least 8 | 11.66 | 10.76 | 12.41 | 11.81 | rf |
-| S21 at 915 MHz, allowance (dB) | at least 8 | 10.42 | 9.21 | 10.90 | 10.94 | rf |
-| S11, worst from 902 to 928 MHz (dB) | at most -10 | -16.23 | -20.18 | -22.80 | -13.30 | rf |
-| S11, worst from 902 to 928 MHz, allowance (dB) | at most -10 | -15.18 | -14.09 | -13.31 | -17.08 | rf |
+| S21 at 915 MHz (dB) | at least 8 | 11.66 | 10.73 | 12.39 | 11.83 | rf |
+| S21 at 915 MHz, allowance (dB) | at least 8 | 10.43 | 9.19 | 10.89 | 10.97 | rf |
+| S11, worst from 902 to 928 MHz (dB) | at most -10 | -15.77 | -19.54 | -21.94 | -12.95 | rf |
+| S11, worst from 902 to 928 MHz, allowance (dB) | at most -10 | -15.73 | -14.58 | -13.75 | -17.70 | rf |
 | stability factor mu, least from 0.1 to 10 GHz | above 1 | 1.0004 | 1.0004 | 1.0004 | 1.0004 | rf |
-| core current after trim (uA) | 552 to 648 | 599.8 | 602.3 | 596.4 | 609.3 | trim |
+| core current after trim (uA) | 552 to 648 | 599.8 | 602.3 | 596.5 | 609.3 | trim |
 | done after enable (us) | at most 20 | 11.50 | 11.50 | 11.50 | 11.50 | trim |
-| sense current after done (uA) | below 1 | 0.070 | 0.024 | 0.008 | 0.249 | trim |
+| sense current after done (uA) | below 1 | 0.052 | 0.005 | -0.003 | 0.228 | trim |
 | total supply power after done (mW) | at most 1.6 | 0.786 | | | | trim |
-| gain of a 915 MHz tone after done (dB) | at least 8 | 11.62 | 10.60 | 12.25 | 11.87 | whole |
-| core current after a 20 us supply ramp (uA) | 552 to 648 | 599.8 | 602.3 | 596.4 | 609.3 | startup |
-| bias loop phase margin, sense path on and off (deg) | at least 45 | 89.6 | 92.7 | 83.7 | 87.8 | bias |
-| largest search residue (DAC steps) | at most 0.1 | 0.019 | 0.010 | 0.019 | 0.046 | residue |
+| gain of a 915 MHz tone after done (dB) | at least 8 | 11.62 | 10.58 | 12.22 | 11.89 | whole |
+| core current after a 20 us supply ramp (uA) | 552 to 648 | 599.8 | 602.3 | 596.5 | 609.3 | startup |
+| bias loop phase margin, sense path on and off (deg) | at least 45 | 90.0 | 92.7 | 82.1 | 88.6 | bias |
+| largest search residue (DAC steps) | at most 0.1 | 0.030 | 0.018 | 0.017 | 0.063 | residue |
 | M1 against the replica, sense path on (%) | within 0.5 | +0.03 | +0.42 | +0.12 | -0.28 | replica |
-| model S21 less the transistors' S21 (dB) | at most 0.5 at tt | 0.48 | 0.14 | 0.02 | 1.03 | model |
-| model IIP3 (dBm, stretch) | at least -15 | -11.16 | -11.46 | -10.37 | -10.45 | model |
-| NF less the fitted NFmin (dB, stretch) | at most 0.3 | 0.26 | | | | noisefit |
+| model S21 less the transistors' S21 (dB) | at most 0.5 at tt | 0.47 | 0.14 | 0.01 | 1.02 | model |
+| model IIP3 (dBm, stretch) | at least -15 | -11.16 | -11.46 | -10.38 | -10.44 | model |
+| comparator trip point against the balance (%) | within 0.7 at tt and ss_cold | -0.09 | | -0.07 | | comparator |
+| NF less the fitted NFmin (dB, stretch) | at most 0.3 | 0.27 | | | | noisefit |
 
-The 20-sample mismatch run of the trim bench at tt gives core currents from 585.5 to 625.3 uA. Over 100
+The 20-sample mismatch run of the trim bench at tt gives core currents from 584.8 to 634.3 uA. Over 100
 samples of the array bench at tt, M1 against the replica spreads by a sigma of 1.61%. The noise-parameter
-fit at tt gives an NFmin of 2.09 dB at Zopt = 89.5 + j18.0 ohm and Rn = 22.1 ohm. The logic bench reports
+fit at tt gives an NFmin of 2.09 dB at Zopt = 88.2 + j21.2 ohm and Rn = 22.1 ohm. The logic bench reports
 no failed check and no unknown output, and the routed logic has 48.9 ns of setup slack and 0.10 ns of hold
 slack at the slow and fast corners with a 5% derate, with no route violation. The model's S21 agrees with
-the transistors' to 0.48 dB at tt, close to the 0.5 dB limit, and the model reads 1.03 dB low at ff_cold
+the transistors' to 0.47 dB at tt, close to the 0.5 dB limit, and the model reads 1.02 dB low at ff_cold
 (printed only), because it has no drain-to-gate feedback and keeps gm1 real. Rows that are not met are listed in
 signoff/pending, with their reasons.
 
-![Input array layout](doc/lna_input_array.png)
+![The drawn cells](doc/layout.png)
 
 The input array holds M1's and the replica's 32 units each, interleaved about one centroid, with MB's two
 units at that centroid and a ring of dummies. The layout script checks that the three centroids agree and
-that M1's and the replica's source paths differ by less than 0.3 ohm (0.358 and 0.349 ohm).
+that M1's and the replica's source paths differ by less than 0.3 ohm (0.358 and 0.349 ohm). The DAC draws
+its reference diode and its 10 x iref sink as one array of the same long unit about one centroid, and its
+code sources as a second array of the PMOS unit about the reference diode's centroid. The comparator's
+input pair is split and cross-coupled about one centroid, and its input capacitors and latch halves are
+mirror images. Each script prints these centroids and fails beyond a tenth of a unit pitch.
+
+## Blocks
+
+| block | file | drawn |
+| --- | --- | --- |
+| matched array (M1, MR, MB) | spice/lna_input_array.sp | yes |
+| core (M2, Cex bank) | spice/lna_core.sp | yes |
+| bias mirror | spice/lna_bias_mirror.sp | yes |
+| replica | spice/lna_replica.sp | yes |
+| rppd pair | spice/lna_rppd_pair.sp | yes |
+| current DAC | spice/lna_dac.sp | yes |
+| comparator | spice/lna_comparator.sp | yes |
+| output match capacitors | spice/lna_output_match.sp | yes |
+| input DC block | spice/lna_dc_block.sp | yes |
+| Lg, Ls, Ld and the match inductor | spice/ind_q10.sp, instanced in spice/lna.sp | no, lumped with a Q of 10 |
+| top | spice/lna.sp | no, wiring and estimated loads between cells |
+| calibration logic | rtl/sar_cal.sv | placed and routed by the flow |
 
 ## Ports
 
@@ -111,7 +134,7 @@ rising edge that samples en high, 11.5 us after en in the benches, where en rise
 edge. While sense_en is low, the DAC adds half a step, so the held current is centred on the target rather
 than up to one step below it.
 
-The clock is rated at 1 MHz, where every decision that the logic reads lies within 0.05 DAC step of its
+The clock is rated at 1 MHz, where every decision that the logic reads lies within 0.07 DAC step of its
 settled value (residue bench). `make clock-rates` runs the trim bench at tt with a 2 MHz and a 0.5 MHz
 clock as a margin check: all three rates end at code 17 (599.8 uA). Whether a faster clock changes the code
 depends on how near the target sits to a DAC threshold, so the 2 MHz run does not measure settling.
@@ -133,10 +156,11 @@ everything that failed is listed in signoff/pending.
 | `make` | compiles the logic and the model, draws the cells, writes build/netlists/, and runs the whole bench at tt (trim, then a 915 MHz tone), printing its table |
 | `make test` | runs pytest, draws the cells, then `signoff run` on each configuration in signoff/, then `make plots` |
 | `make model` | compiles model/emmol_core.va with OpenVAF into build/model/ |
-| `make netlists` | writes build/netlists/ for the input array, the core and the replica: their schematic units with the capacitance of their extracted layouts |
+| `make netlists` | writes build/netlists/ for the input array, the core, the replica and the DAC: their schematic units with the capacitance of their extracted layouts |
 | `make plots` | draws the datasheet's plots into doc/ from the runs of the last `signoff run signoff/emmol.toml` |
 | `make rtl` | compiles rtl/ for d_cosim into build/rtl/ |
-| `make layout` | draws the five leaf cells into build/gds/ with the kit's PCells (`CELLS=...` for some) |
+| `make layout` | draws the nine leaf cells into build/gds/ with the kit's PCells (`CELLS=...` for some) |
+| `make snapshot` | draws every cell and writes the picture doc/layout.png |
 | `make synth` | synthesises rtl/sar_cal.sv with Yosys as a check |
 | `make logic` | runs the logic's self-checking testbench in Icarus and prints its two counts |
 | `make flow` | places and routes the logic through the kit's stock OpenROAD flow into build/flow/ and prints its four figures |
@@ -169,6 +193,21 @@ everything that failed is listed in signoff/pending.
 | logic | command, no corners | tb/sar_cal_tb.sv in Icarus: every trim target around a model of the DAC and comparator, en dropped after each edge of a search, and a reset test from power-up; the testbench stops itself after 4000 clock cycles and counts that as a failure | failures, unknown_outputs |
 | flow | command, no corners | benches/flow.py: the logic through the stock OpenROAD flow with flow/config.mk, timed at the slow and fast corners with a 5% derate in the routed session | setup_slack_ns, hold_slack_ns (worst of both corners), derate_pct (read back from the session's constraints), route_violations |
 
+Each drawn cell also has its own configuration, signoff/CELL.toml, of kind analog: DRC in the kit's deck,
+LVS against its schematic and one bench of the cell alone at tt, ss_hot and ff_cold, on Magic's extraction.
+
+| configuration | bench | row |
+| --- | --- | --- |
+| lna_input_array | array | M1 against MR at equal voltages, within 0.5% |
+| lna_core | core | Cex at the held code, 0.52 to 0.68 pF |
+| lna_replica | replica_cell | the replica's source drop, 0.75 to 1.05 mV |
+| lna_bias_mirror | bias_mirror | Rfeed, 5.2 to 7.8 kohm |
+| lna_rppd_pair | rppd_pair | R_b over R_a, 5.97 to 6.03 |
+| lna_dac | dac | the reference sink's current over the diode's, sigma over mean of 20 samples at most 0.5% |
+| lna_comparator | comparator_offset | offset sigma of 20 samples at most 2.1 mV |
+| lna_output_match | output_match | shunt capacitance, 1.19 to 1.52 pF |
+| lna_dc_block | dc_block | input DC block, 8.8 to 11.2 pF |
+
 NF is referred to a 290 K source at every corner: the source resistor carries dtemp, the offset from the
 corner's temperature to 290 K, and the 50 ohm load is noiseless. Supply currents are printed as delivered
 current, positive out of the supply.
@@ -178,7 +217,7 @@ current, positive out of the supply.
 | folder | contents |
 | --- | --- |
 | spice/ | one hand-written subcircuit per block, and the top lna.sp |
-| layout/ | the drawing script of the five drawn cells, the rule script and the picture script |
+| layout/ | the drawing scripts of the nine drawn cells, the rule script and the picture script |
 | faults/ | planted faults, each a patch that signoff applies to a copy |
 | rtl/ | the calibration logic and its co-simulation wrapper |
 | tb/ | the calibration logic's self-checking testbench |
