@@ -306,7 +306,8 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - extracted
 
 The 20-sample mismatch run of the trim bench at tt gives core currents from 584.8 to 634.3 uA. The
-comparator's own configuration gives an offset sigma of 1.28 mV over 20 samples at tt, and the DAC's own
+comparator's own configuration gives an offset sigma of 1.28 mV over 20 samples at tt (1.02 mV over
+100 samples, outside CI), and the DAC's own
 configuration a spread of its reference sink of 0.14% (sigma over mean, 20 samples), both on the drawn
 cells.
 Over 100 samples of the array bench at tt, M1 against the replica spreads by a sigma of 1.61% (drawn

@@ -440,9 +440,14 @@ row, bench                                                      schematic       
 core_current_mismatch, trim (20 samples), uA                    577.8 to 622.4   584.8 to 634.3
 sink_ratio_mismatch, dac (20 samples), sigma over mean          0.19%            0.14%
 comparator_offset_sigma, comparator_offset (20 samples), mV     0.80             1.28
-comparator_offset_sigma, comparator_offset (100 samples), mV    COMPARATOR_SCH   COMPARATOR_EXT
+comparator_offset_sigma, comparator_offset (100 samples), mV    0.95             1.02
 ==============================================================  ===============  ===============
 
 The schematic column of the trim row is ``signoff sim signoff/emmol.toml trim --schematic`` (every cell from
 its schematic), and the extracted column is ``signoff run signoff/emmol.toml``. The other rows are the cells'
 own configurations, run with and without ``--schematic``.
+
+The comparator's 20 samples first suggested that the drawn comparator spreads 1.6 times as far as its
+schematic. Over 100 samples (``signoff sim signoff/lna_comparator.toml comparator_offset --samples 100``, with
+and without ``--schematic``, outside CI) the two read 0.95 and 1.02 mV, so most of that gap was the spread of
+a 20-sample estimate.
