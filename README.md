@@ -38,7 +38,9 @@ output match and the input DC block run from Magic's extraction, and the input a
 and the DAC from their schematic unit devices with the capacitance of their extraction
 (scripts/wired_netlist.py). Every MOS is at the kit's post-layout setting (pre_layout=0), as Magic writes it.
 Lg, Ls, Ld and the match inductor are lumped models with a Q of 10 at 915 MHz (spice/ind_q10.sp), given to
-signoff as a model, as the kit's own devices are.
+signoff as a model, as the kit's own devices are. signoff's table now marks each row met on the configured
+netlists, where it marked the rows met on the schematic while the DAC, the comparator and the output match
+were schematics.
 
 The post-layout view leaves the gate's coupling to its contacts and straps to the extraction, of which Magic
 finds only a part, so the drawn input device's real gate capacitance lies between that view and the same
