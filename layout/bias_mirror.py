@@ -73,42 +73,72 @@ class Rails:
 
 class Mos:
     """A kit MOS with its gates joined below by a poly bar, its even stripes strapped below
-    (source) and its odd stripes strapped above (drain), all on Metal1."""
+    (source) and its odd stripes strapped above (drain), all on Metal1. With mirror set, the device and
+    its straps are mirrored about a vertical line through (x, y), so that two halves can be exact mirror
+    images."""
 
-    def __init__(self, canvas, kind, x, y, **parameters):
+    GATE_PAD = 0.75
+
+    def __init__(self, canvas, kind, x, y, mirror=False, **parameters):
         cell = canvas.pcell(kind, **parameters)
-        canvas.place(cell, x, y)
-        active = db.Region(cell.begin_shapes_rec(canvas.layer("Activ"))).bbox().to_dtype(canvas.layout.dbu)
-        gates = shapes_of(canvas, cell, "GatPoly")
-        stripes = [box for box in shapes_of(canvas, cell, "Metal1")
-                   if box.bottom >= active.bottom - 0.05 and box.top <= active.top + 0.05]
-        stripes.sort(key=lambda box: box.left)
-        self.nwell = db.Region(cell.begin_shapes_rec(canvas.layer("NWell"))).bbox().to_dtype(canvas.layout.dbu)
-        self.nwell = self.nwell.moved(x, y) if not self.nwell.empty() else None
-        self.active = active.moved(x, y)
+        rotation = db.DTrans.M90 if mirror else db.DTrans.R0
+        canvas.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
+        active, gates, stripes, nwell = Mos.outline(canvas, kind, **parameters)
+        sign = -1 if mirror else 1
 
-        # join gates with a poly bar and a contact pad on the left
-        gate_bottom = y + min(box.bottom for box in gates)
+        def fx(value):
+            return x + sign * value
+
+        def box(layer, x1, y1, x2, y2):
+            canvas.box(layer, fx(x1), y + y1, fx(x2), y + y2)
+
+        # join gates with a poly bar and a contact pad beside the device
+        gate_bottom = min(item.bottom for item in gates)
         bar_low = gate_bottom - 0.30
-        pad_left, pad_right = x + active.left - 0.75, x + active.left - 0.40
-        canvas.box("GatPoly", pad_left, bar_low, x + max(box.right for box in gates), gate_bottom)
-        self.gate = ((pad_left + pad_right) / 2, bar_low + 0.15)
+        pad_left, pad_right = active.left - Mos.GATE_PAD, active.left - 0.40
+        box("GatPoly", pad_left, bar_low, max(item.right for item in gates), gate_bottom)
+        self.gate = (fx((pad_left + pad_right) / 2), y + bar_low + 0.15)
         square(canvas, "Cont", *self.gate, CONT)
-        canvas.box("Metal1", pad_left - 0.01, bar_low - 0.08, pad_right + 0.01, gate_bottom + 0.08)
+        box("Metal1", pad_left - 0.01, bar_low - 0.08, pad_right + 0.01, gate_bottom + 0.08)
 
         # strap even stripes below the bar, odd stripes above the device
         source_low, source_high = bar_low - 0.42, bar_low - 0.12
-        drain_low, drain_high = y + active.top + 0.40, y + active.top + 0.70
+        drain_low, drain_high = active.top + 0.40, active.top + 0.70
         sources, drains = stripes[0::2], stripes[1::2]
-        for box in sources:
-            canvas.box("Metal1", x + box.left, source_low, x + box.right, y + box.bottom)
-        for box in drains:
-            canvas.box("Metal1", x + box.left, y + box.top, x + box.right, drain_high)
-        canvas.box("Metal1", x + sources[0].left, source_low, x + sources[-1].right, source_high)
-        canvas.box("Metal1", x + drains[0].left, drain_low, x + drains[-1].right, drain_high)
-        self.source = (x + sources[0].center().x, (source_low + source_high) / 2)
-        self.drain = (x + drains[-1].center().x, (drain_low + drain_high) / 2)
-        self.drain_xs = [x + box.center().x for box in drains]
+        for item in sources:
+            box("Metal1", item.left, source_low, item.right, item.bottom)
+        for item in drains:
+            box("Metal1", item.left, item.top, item.right, drain_high)
+        box("Metal1", sources[0].left, source_low, sources[-1].right, source_high)
+        box("Metal1", drains[0].left, drain_low, drains[-1].right, drain_high)
+        self.source = (fx(sources[0].center().x), y + (source_low + source_high) / 2)
+        self.drain = (fx(drains[-1].center().x), y + (drain_low + drain_high) / 2)
+        self.drain_xs = [fx(item.center().x) for item in drains]
+        left, right = sorted((fx(active.left), fx(active.right)))
+        self.active = db.DBox(left, y + active.bottom, right, y + active.top)
+        self.nwell = None
+        if nwell is not None:
+            left, right = sorted((fx(nwell.left), fx(nwell.right)))
+            self.nwell = db.DBox(left, y + nwell.bottom, right, y + nwell.top)
+
+    @staticmethod
+    def outline(canvas, kind, **parameters):
+        """The PCell's active area, gate fingers, source and drain stripes left to right, and NWell."""
+        cell = canvas.pcell(kind, **parameters)
+        active = db.Region(cell.begin_shapes_rec(canvas.layer("Activ"))).bbox().to_dtype(canvas.layout.dbu)
+        gates = shapes_of(canvas, cell, "GatPoly")
+        stripes = [item for item in shapes_of(canvas, cell, "Metal1")
+                   if item.bottom >= active.bottom - 0.05 and item.top <= active.top + 0.05]
+        stripes.sort(key=lambda item: item.left)
+        nwell = db.Region(cell.begin_shapes_rec(canvas.layer("NWell"))).bbox().to_dtype(canvas.layout.dbu)
+        return active, gates, stripes, (None if nwell.empty() else nwell)
+
+    @staticmethod
+    def pins(canvas, kind, **parameters):
+        """Gate, source and drain drop positions relative to the placement point, and the active width."""
+        active, _, stripes, _ = Mos.outline(canvas, kind, **parameters)
+        offsets = (active.left - Mos.GATE_PAD + 0.175, stripes[0].center().x, stripes[1::2][-1].center().x)
+        return offsets, active.width()
 
 
 def resistor(canvas, kind, x, y, **parameters):

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from layout.bias_mirror import VIA, CONT, drop_strap, resistor, shapes_of, square, tie, upper_stack
+from layout.bias_mirror import CONT, VIA, Mos, drop_strap, resistor, square, tie, upper_stack
 from layout.common import Canvas
 
 AXIS = 0.0
@@ -94,7 +94,7 @@ LATCH_SR_PMOS = [
 # device rows, um
 NMOS_Y = 0.0
 PMOS_Y = 6.2
-GATE_PAD = 0.75
+GATE_PAD = Mos.GATE_PAD
 DEVICE_GAP = 0.6
 DROP_CLEARANCE = 0.5
 GROUP_GAP = 1.6
@@ -102,66 +102,6 @@ GROUP_GAP = 1.6
 
 def mirror_x(x):
     return 2 * AXIS - x
-
-
-class Device:
-    """A kit MOS drawn as layout.bias_mirror.Mos draws it, optionally mirrored about a vertical line
-    through (x, y), so the two latch halves are exact mirror images."""
-
-    def __init__(self, canvas, kind, x, y, mirror=False, **parameters):
-        cell = canvas.pcell(kind, **parameters)
-        sign = -1 if mirror else 1
-        rotation = db.DTrans.M90 if mirror else db.DTrans.R0
-        canvas.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
-        active, gates, stripes, nwell = Device.outline(canvas, kind, **parameters)
-        fx = lambda value: x + sign * value
-
-        def box(layer, x1, y1, x2, y2):
-            canvas.box(layer, fx(x1), y + y1, fx(x2), y + y2)
-
-        # join gates with a poly bar and a contact pad beside the device
-        gate_bottom = min(item.bottom for item in gates)
-        bar_low = gate_bottom - 0.30
-        pad_left, pad_right = active.left - GATE_PAD, active.left - 0.40
-        box("GatPoly", pad_left, bar_low, max(item.right for item in gates), gate_bottom)
-        self.gate = (fx((pad_left + pad_right) / 2), y + bar_low + 0.15)
-        square(canvas, "Cont", *self.gate, CONT)
-        box("Metal1", pad_left - 0.01, bar_low - 0.08, pad_right + 0.01, gate_bottom + 0.08)
-
-        # strap even stripes below the bar, odd stripes above the device
-        source_low, source_high = bar_low - 0.42, bar_low - 0.12
-        drain_low, drain_high = active.top + 0.40, active.top + 0.70
-        sources, drains = stripes[0::2], stripes[1::2]
-        for item in sources:
-            box("Metal1", item.left, source_low, item.right, item.bottom)
-        for item in drains:
-            box("Metal1", item.left, item.top, item.right, drain_high)
-        box("Metal1", sources[0].left, source_low, sources[-1].right, source_high)
-        box("Metal1", drains[0].left, drain_low, drains[-1].right, drain_high)
-        self.source = (fx(sources[0].center().x), y + (source_low + source_high) / 2)
-        self.drain = (fx(drains[-1].center().x), y + (drain_low + drain_high) / 2)
-        self.active = db.DBox(fx(active.left), y + active.bottom, fx(active.right), y + active.top)
-        self.nwell = None
-        if nwell is not None:
-            self.nwell = db.DBox(fx(nwell.left), y + nwell.bottom, fx(nwell.right), y + nwell.top)
-
-    @staticmethod
-    def outline(canvas, kind, **parameters):
-        cell = canvas.pcell(kind, **parameters)
-        active = db.Region(cell.begin_shapes_rec(canvas.layer("Activ"))).bbox().to_dtype(canvas.layout.dbu)
-        gates = shapes_of(canvas, cell, "GatPoly")
-        stripes = [item for item in shapes_of(canvas, cell, "Metal1")
-                   if item.bottom >= active.bottom - 0.05 and item.top <= active.top + 0.05]
-        stripes.sort(key=lambda item: item.left)
-        nwell = db.Region(cell.begin_shapes_rec(canvas.layer("NWell"))).bbox().to_dtype(canvas.layout.dbu)
-        return active, gates, stripes, (None if nwell.empty() else nwell)
-
-    @staticmethod
-    def pins(canvas, kind, **parameters):
-        """Gate, source and drain drop positions relative to the placement point, and the active width."""
-        active, gates, stripes, _ = Device.outline(canvas, kind, **parameters)
-        offsets = (active.left - GATE_PAD + 0.175, stripes[0].center().x, stripes[1::2][-1].center().x)
-        return offsets, active.width()
 
 
 class Bus:
@@ -417,7 +357,7 @@ class Group:
         x += 0.78 + DEVICE_GAP + GATE_PAD
         self.nmos_x = []
         for _, kind, parameters, *_ in nmos:
-            offsets, width = Device.pins(canvas, kind, **parameters)
+            offsets, width = Mos.pins(canvas, kind, **parameters)
             self.nmos_x.append(x)
             taken.extend(x + offset for offset in offsets)
             x += width + DEVICE_GAP + GATE_PAD
@@ -432,7 +372,7 @@ class Group:
         x += 1.0 + DEVICE_GAP + GATE_PAD
         self.pmos_x = []
         for _, kind, parameters, *_ in pmos:
-            offsets, width = Device.pins(canvas, kind, **parameters)
+            offsets, width = Mos.pins(canvas, kind, **parameters)
             while not free([x + offset for offset in offsets]):
                 x += 0.05
             self.pmos_x.append(x)
@@ -461,7 +401,7 @@ class Group:
 
         for specs, xs, y in ((self.nmos, self.nmos_x, NMOS_Y), (self.pmos, self.pmos_x, PMOS_Y)):
             for (name, kind, parameters, gate, source, drain), x in zip(specs, xs):
-                device = Device(canvas, kind, at(x), y, mirror, **parameters)
+                device = Mos(canvas, kind, at(x), y, mirror, **parameters)
                 for net, pin in ((gate, device.gate), (source, device.source), (drain, device.drain)):
                     net = rename.get(net, net)
                     bus.drop(net, *pin, track=track(net))

@@ -1,7 +1,7 @@
 """Bias current DAC cell"""
 
 from layout.bias_mirror import RAIL, RAIL_PITCH, STRAP, VIA, Mos, Rails, square, tie, upper_stack
-from layout.common import SHEET_OHM, VIA_OHM, Canvas, conductance_matrix, solve
+from layout.common import Canvas, conductance_matrix, solve, strap_ohm, vias_ohm
 from layout.core import cuts, stack
 
 # long NMOS unit of the reference diode and the sink, in rows with a tie in every gap
@@ -281,8 +281,8 @@ class Wiring:
         """One unit's source, through its Via1, Metal2 drop and Via2 to the rail."""
         node = (net, "unit", len(self.units[net]))
         self.units[net].append(node)
-        drop = SHEET_OHM["Metal2"] * abs(y - rails.y[net]) / STRAP
-        self.links.append((node, (net, rails.y[net], x), VIA_OHM["Via1"] + drop + VIA_OHM["Via2"]))
+        drop = strap_ohm("Metal2", abs(y - rails.y[net]), STRAP)
+        self.links.append((node, (net, rails.y[net], x), vias_ohm("Via1", 1) + drop + vias_ohm("Via2", 1)))
 
     def tap(self, canvas, rails):
         """Run each of the row's source rails to its spine and join them with Via3 and Via4 cuts."""
@@ -299,10 +299,10 @@ class Wiring:
             count = min(cuts(canvas, "Via3", *box), cuts(canvas, "Via4", *box))
             rails.spans[net].append(middle)
             for left, right in zip([middle] + xs, xs):
-                ohm = SHEET_OHM["Metal3"] * (right - left) / rails.widths[net]
+                ohm = strap_ohm("Metal3", right - left, rails.widths[net])
                 self.links.append(((net, rail_y, left), (net, rail_y, right), ohm))
             spine = (net, "spine", rail_y)
-            self.links.append(((net, rail_y, middle), spine, 2 * VIA_OHM["Via3"] / count))
+            self.links.append(((net, rail_y, middle), spine, 2 * vias_ohm("Via3", count)))
             self.taps[net].append(rail_y)
 
     def spines(self, canvas):
@@ -310,11 +310,11 @@ class Wiring:
         for net, (x1, x2, top, counts) in self.plates.items():
             heights = sorted(self.taps[net])
             canvas.box("Metal5", x1, top - 0.5, x2, heights[-1] + 0.5)
-            plate = sum(VIA_OHM[via] / count for via, count in counts.items())
-            self.links.append(((net, "plate"), (net, "spine", heights[0]), SHEET_OHM["Metal5"] *
-                               (heights[0] - top) / (x2 - x1) + plate))
+            plate = sum(vias_ohm(via, count) for via, count in counts.items())
+            self.links.append(((net, "plate"), (net, "spine", heights[0]),
+                               strap_ohm("Metal5", heights[0] - top, x2 - x1) + plate))
             for low, high in zip(heights, heights[1:]):
-                ohm = SHEET_OHM["Metal5"] * (high - low) / (x2 - x1)
+                ohm = strap_ohm("Metal5", high - low, x2 - x1)
                 self.links.append(((net, "spine", low), (net, "spine", high), ohm))
 
     def check(self):
