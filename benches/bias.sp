@@ -29,7 +29,8 @@ rsource rfin 0 50
 rload rfout 0 50
 
 * the analog top, with Tian's probe in the wire from MB's drain to the mirror's cascode
-xdut rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal 0 probe bdrain lna_open
+xdut rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal 0 probe bdrain g1 g s d m lna_open
+xboard g1 g s d m vdd_rf 0 lna_board
 .include $ROOT/spice/lna.sp
 .include $ROOT/spice/cex_code.sp
 vprobe probe bdrain dc 0 ac 0

@@ -16,7 +16,7 @@ from emmol.model_fit import (FitError, block_deck, fit_core, instance_lines, int
 LNA = ROOT / "spice" / "lna.sp"
 MIRROR = ROOT / "spice" / "lna_bias_mirror.sp"
 CORE = ("xarray", "xcore")
-NETWORK = ("xcblk", "xlg", "xwg1", "xls", "xld", "xlm", "xmatch")
+ON_DIE = ("xcblk", "xwg1", "xmatch")
 
 # two tones 10 MHz apart about 915 MHz, and their lower and upper IM3 products
 TONES_HZ = (910e6, 920e6)
@@ -38,6 +38,23 @@ def open_pins():
     if pins is None or nets is None or len(pins) != len(nets):
         raise BenchError(f"{LNA} has no lna_open with a matching instance")
     return dict(zip(pins, nets))
+
+
+def board_line(top="lna"):
+    """The top's instance of the board network, so that the model runs on the same board."""
+    inside = False
+    found = []
+    for line in LNA.read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", top]:
+            inside = True
+        elif fields[:1] == [".ends"]:
+            inside = False
+        elif inside and fields and fields[-1] == "lna_board":
+            found.append(line.strip())
+    if len(found) != 1:
+        raise BenchError(f"{top} in {LNA.name} holds {len(found)} instances of lna_board, not one")
+    return found[0]
 
 
 def core_block(env, state):
@@ -75,9 +92,10 @@ def core_block(env, state):
 
 
 def model_circuit(env, parameters):
-    """The lumped RF path of lna.sp around the model, with the bias feed from the mirror."""
+    """The RF path of lna.sp and its board around the model, with the bias feed from the mirror."""
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    lines += instance_lines(LNA, NETWORK)
+    lines += instance_lines(LNA, ON_DIE)
+    lines.append(board_line())
 
     # gate feed resistor from the mirror, its bias end held at the decoupled bias node
     feed = instance_lines(MIRROR, ("xrf",))[0].split(";")[0].split()

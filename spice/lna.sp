@@ -1,22 +1,16 @@
 * Emmol LNA top
 
 * The bias loop's wire from MB's drain to the mirror is left open here, so that a bench can break the loop.
-.subckt lna_open rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss bdrain_array bdrain_mirror
+.subckt lna_open rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss bdrain_array bdrain_mirror g1 g s d m
 
-* input DC block and gate inductor
+* input DC block
 xcblk rfin g1 lna_dc_block
-xlg g1 g ind_q10 l=22n
 
-* matched input array, RF core and its lumped inductors
-* Ls of 2.6 nH lifts Re(Zin) to about 44 ohm with Lg's loss and M1's gate resistance. Lg is centred
-* between M1's two gate-capacitance views, post-layout and with the kit's pre-layout allowance.
+* matched input array and RF core
 xarray g x s bias rdrain rsource bdrain_array bsource vss lna_input_array
 xcore g s d x vdd_rf cex0 cex1 cex2 vss lna_core
-xls s vss ind_q10 l=2.6n
-xld vdd_rf d ind_q10 l=38n
 
-* output match, its series inductor lumped with a Q of 10
-xlm d m ind_q10 l=34n
+* output match, around the board's series inductor
 xmatch d m rfout vss lna_output_match
 
 * bias and trim path
@@ -35,7 +29,16 @@ xwcmp cmp vss cparasitic c=15f
 xwg1 g1 vss cparasitic c=30f
 .ends lna_open
 
-* the closed loop
+* the closed loop on the 915 MHz board
 .subckt lna rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss
-xopen rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss bdrain bdrain lna_open
+xopen rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss bdrain bdrain g1 g s d m lna_open
+xboard g1 g s d m vdd_rf vss lna_board
 .ends lna
+
+* the closed loop on the 868 MHz board
+* Lg + Ls grows by (915/866.5)^2 against the same Ct, and the drain tank and match inductors by about
+* the same ratio. Ls is kept, because it sets Re(Zin) with gm and Ct.
+.subckt lna_868 rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss
+xopen rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss bdrain bdrain g1 g s d m lna_open
+xboard g1 g s d m vdd_rf vss lna_board lg=24.8n ls=2.6n ld=42.4n lm=37.9n fq=866.5e6
+.ends lna_868
