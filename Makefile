@@ -1,6 +1,10 @@
 # Emmol build and checks
 
-PYTHON ?= python3
+# The Python packages go into a virtual environment, because a system's python3 may refuse pip.
+# Its bin is first on PATH, so that signoff's command benches (python3 ...) run in it too.
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # fail a piped recipe when its first command fails
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -34,11 +38,11 @@ synth: rtl/sar_cal.sv
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/sar_cal.sv; synth -top sar_cal; stat"
 
 # run the logic's self-checking testbench in Icarus
-logic:
+logic: deps
 	$(PYTHON) benches/logic.py
 
 # place and route the logic through the kit's stock OpenROAD flow, into build/flow
-flow:
+flow: deps
 	$(PYTHON) benches/flow.py
 
 # run the whole circuit at typical and print the results table
@@ -62,7 +66,7 @@ layout: kit
 # Magic extracts a device for every finger, which makes the whole-circuit runs several times longer, and
 # renumbers the DAC's sink switch, whose current the command benches read.
 WIRED ?= lna_input_array lna_core lna_replica lna_dac
-netlists: layout
+netlists: layout deps
 	@for cell in $(WIRED); do \
 		$(SIGNOFF) extract signoff/$$cell.toml $$cell >/dev/null || exit 1; \
 		$(PYTHON) scripts/wired_netlist.py $$cell --schematic spice/$$cell.sp \
@@ -73,14 +77,19 @@ netlists: layout
 snapshot: layout
 	klayout -zz -r layout/snapshot.py -rd cells="$(CELLS)" -rd out=doc/layout.png
 
-# install the Python packages that the tests import, where they are missing
-deps:
-	@$(PYTHON) -c "import numpy, pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest klayout matplotlib
+# install the Python packages that the project imports into build/venv
+deps: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout matplotlib
+	$(PYTHON) -c "import numpy, pytest, klayout.db, matplotlib"
+	touch $@
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl synth layout netlists model
+signoff: rtl synth layout netlists model deps
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -89,8 +98,7 @@ signoff: rtl synth layout netlists model
 test: pytest signoff plots
 
 # draw the datasheet's plots into doc/ from the runs of signoff/emmol.toml
-plots:
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+plots: deps
 	$(PYTHON) scripts/plots.py
 
 clean:
@@ -98,20 +106,20 @@ clean:
 
 # recorded runs outside CI, at tt
 .PHONY: target-steps tone-steps crossings trim-codes two-tone clock-rates
-target-steps: rtl
+target-steps: rtl deps
 	$(PYTHON) scripts/offline_runs.py target-steps | tee build/target_steps.txt
 
-tone-steps: rtl
+tone-steps: rtl deps
 	$(PYTHON) scripts/offline_runs.py tone-steps | tee build/tone_steps.txt
 
-crossings: rtl
+crossings: rtl deps
 	$(PYTHON) scripts/offline_runs.py crossings | tee build/crossings.txt
 
-trim-codes: rtl
+trim-codes: rtl deps
 	$(PYTHON) scripts/offline_runs.py trim-codes | tee build/trim_codes.txt
 
-two-tone: rtl model
+two-tone: rtl model deps
 	$(PYTHON) scripts/offline_runs.py two-tone | tee build/two_tone.txt
 
-clock-rates: rtl
+clock-rates: rtl deps
 	$(PYTHON) scripts/offline_runs.py clock-rates | tee build/clock_rates.txt

@@ -78,6 +78,8 @@ PMOS_OTHERS = [
 
 PORTS = ("iref", "code0", "code1", "code2", "code3", "code4", "sense_en", "ibias", "b", "vdd", "vss")
 HOLD_CAP = dict(w="36.5u", l="36.5u")
+HOLD_CAP_SIDE = 36.5
+HOLD_CAP_GAP = 2.0
 
 # Source switches of the diode and the sink, whose drains rise on via plates to Metal5 spines up the array.
 # Every via level of the sink's plate has ten times the diode's cuts, so both plates drop alike at ten
@@ -369,7 +371,10 @@ def draw():
     # place the hold capacitor right of the switch rows, top plate to hold and bottom plate to vss
     cap_x = max(nmos_right, pmos_right) + 6.0
     cap_y = min(nmos_rails.y.values()) - 1.0
-    canvas.place(canvas.pcell("cmim", **HOLD_CAP), cap_x, cap_y)
+    # two units side by side, their plates joined on the rails' lines
+    second_x = cap_x + HOLD_CAP_SIDE + HOLD_CAP_GAP
+    for x in (cap_x, second_x):
+        canvas.place(canvas.pcell("cmim", **HOLD_CAP), x, cap_y)
     for net, layer in (("hold", "TopMetal1"), ("vss", "Metal5")):
         rail_y = nmos_rails.y[net]
         stack_x = cap_x - 3.0 if net == "hold" else nmos_right
@@ -377,6 +382,7 @@ def draw():
         nmos_rails.spans[net].append(stack_x)
         half = 1.0 if layer == "TopMetal1" else 0.5
         canvas.box(layer, stack_x - half, rail_y - half, cap_x + 1.0, rail_y + half)
+        canvas.box(layer, second_x - HOLD_CAP_GAP - 1.0, rail_y - half, second_x + 1.0, rail_y + half)
     print(f"layout: hold capacitor at x = {cap_x:.2f} um", flush=True)
 
     # shield both hold rails over their whole run, with vdd above in the NMOS row and vss below in the PMOS row

@@ -118,7 +118,9 @@ xnsd b sensed sinkd vss sg13_lv_nmos w=20u l=0.13u ng=10       ; drain side swit
 * track switch, small for low charge injection
 xthn iref senseb hold vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xthp iref sensed hold vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xch hold vss cap_cmim w=36.5u l=36.5u                         ; 2 pF hold against switch charge injection
+* 4 pF hold against switch charge injection and the step unit's gate current (0.34 nA at ff, 85 C)
+xch0 hold vss cap_cmim w=36.5u l=36.5u
+xch1 hold vss cap_cmim w=36.5u l=36.5u
 
 * PMOS reference branch
 xnf pref hold vss vss sg13_lv_nmos w=2u l=14.4u ng=1     ; unit at 0.72 x length, 2.8 uA, sets the step

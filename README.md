@@ -145,9 +145,12 @@ depends on how near the target sits to a DAC threshold, so the 2 MHz run does no
 
 The project needs these tools on PATH: ngspice 45 with the d_cosim code model and its Icarus shim, OpenVAF,
 Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with
-its Python module, Magic and Netgen (run by signoff), Python 3.11 with NumPy, pytest and matplotlib, GNU
+its Python module, Magic and Netgen (run by signoff), python3 (3.11 or later) with its venv module, GNU
 make, and IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. PDK_ROOT is taken from the environment, and make stops
-with a message when it is unset or holds no ihp-sg13g2 kit. It also needs `signoff`, the sign-off command of this
+with a message when it is unset or holds no ihp-sg13g2 kit. The Python packages that the project imports (NumPy, pytest, KLayout's module
+and matplotlib) are installed by make into a virtual environment, build/venv, whose bin comes first on
+PATH for every Python command, signoff's command benches included, so a system python3 that refuses pip
+installs serves. It also needs `signoff`, the sign-off command of this
 workplace. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
@@ -157,6 +160,7 @@ everything that failed is listed in signoff/pending.
 | --- | --- |
 | `make` | compiles the logic and the model, draws the cells, writes build/netlists/, and runs the whole bench at tt (trim, then a 915 MHz tone), printing its table |
 | `make test` | runs pytest, draws the cells, then `signoff run` on each configuration in signoff/, then `make plots` |
+| `make deps` | makes the virtual environment build/venv and installs NumPy, pytest, KLayout's module and matplotlib into it |
 | `make model` | compiles model/emmol_core.va with OpenVAF into build/model/ |
 | `make netlists` | writes build/netlists/ for the input array, the core, the replica and the DAC: their schematic units with the capacitance of their extracted layouts |
 | `make plots` | draws the datasheet's plots into doc/ from the runs of the last `signoff run signoff/emmol.toml` |
@@ -174,7 +178,7 @@ everything that failed is listed in signoff/pending.
 | `make clock-rates` | outside CI: the trim bench at tt with a 2 MHz and a 0.5 MHz clock, printing each trimmed code |
 | `signoff sim signoff/emmol.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
-`.ci/run` installs what the checks use, runs `make` and then `make test`, and prints signoff/pending.
+`.ci/run` installs what the checks use (make, python3 and its venv module from Debian's packages), runs `make` and then `make test`, and prints signoff/pending.
 
 ## Benches
 
