@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: core fit, S21 against the transistors, IIP3"""
+"""Model bench: core fit, S21 and S11 against the transistors, IIP3"""
 
 import math
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from emmol.lna_bench import (BAND_HZ, F0_HZ, PORTS, SOURCE_OHM, BenchError, cex_sources, circuit, environment,
-                             nodesets, read_table, require, settle, simulate, small_signal, source_resistor,
+                             idle_run, nodesets, read_table, require, settle, simulate, source_resistor,
                              spot_noise_lines, trim_search)
 from emmol.model_fit import (FitError, block_deck, fit_core, instance_lines, intercept, read_block_run, run_block,
                              tone_amplitudes, two_tone_window)
@@ -23,6 +23,16 @@ TONES_HZ = (910e6, 920e6)
 PRODUCTS_HZ = (900e6, 930e6)
 TONE_LEVELS_DBM = (-42.0, -36.0)
 SLOPE_DB = (17.0, 19.0)
+
+# fitted parameters as printed, in the units of their names
+PARAMETER_FIGURES = (
+    ("rg_ohm", "rg", 1), ("ct_pf", "ct", 1e12),
+    ("ggb_us", "ggb", 1e6), ("cgb_ff", "cgb", 1e15), ("gsb_us", "gsb", 1e6), ("csb_ff", "csb", 1e15),
+    ("gm1_ms", "gm1", 1e3), ("gm3_a_per_v3", "gm3", 1), ("tau_ps", "tau", 1e12), ("gmb_ms", "gmb", 1e3),
+    ("cgx_ff", "cgx", 1e15), ("csx_ff", "csx", 1e15), ("tcas_ps", "tcas", 1e12),
+    ("gdb_us", "gdb", 1e6), ("cdb_ff", "cdb", 1e15), ("gds_us", "gds", 1e6), ("cds_ff", "cds", 1e15),
+    ("gdg_us", "gdg", 1e6), ("cdg_ff", "cdg", 1e15), ("en_nv", "en", 1e9),
+)
 
 
 def open_pins():
@@ -106,16 +116,36 @@ def model_circuit(env, parameters):
     return lines
 
 
-def model_sparameters(env, parameters):
-    lines = model_circuit(env, parameters) + PORTS
-    control = [
+def sparameter_lines():
+    """S11 worst in band and at 915 MHz as a complex reflection coefficient, and S21 at 915 MHz."""
+    return [
         f"sp lin 27 {BAND_HZ[0]} {BAND_HZ[1]}",
         "let s11 = db(s_1_1)",
         "let s21 = db(s_2_1)",
+        "let s11_re = real(s_1_1)",
+        "let s11_im = imag(s_1_1)",
         "meas sp s11_worst max s11",
+        f"meas sp s11_f0 find s11 at={F0_HZ}",
+        f"meas sp s11_re_f0 find s11_re at={F0_HZ}",
+        f"meas sp s11_im_f0 find s11_im at={F0_HZ}",
         f"meas sp s21_f0 find s21 at={F0_HZ}",
     ]
-    return require(simulate(env, "model_sparam", lines, control), ("s11_worst", "s21_f0"), "model_sparam")
+
+
+SPARAMETER_KEYS = ("s11_worst", "s11_f0", "s11_re_f0", "s11_im_f0", "s21_f0")
+
+
+def transistor_sparameters(env, code, state):
+    return idle_run(env, "sparam", code, state, PORTS, sparameter_lines(), SPARAMETER_KEYS)
+
+
+def model_sparameters(env, parameters):
+    lines = model_circuit(env, parameters) + PORTS
+    return require(simulate(env, "model_sparam", lines, sparameter_lines()), SPARAMETER_KEYS, "model_sparam")
+
+
+def reflection(figures):
+    return complex(figures["s11_re_f0"], figures["s11_im_f0"])
 
 
 def model_noise(env, parameters):
@@ -198,7 +228,7 @@ def main():
     try:
         code = trim_search(env)
         idle = settle(env, "trimmed_idle", code, sense_on=False)
-        transistors = small_signal(env, code, idle)
+        transistors = transistor_sparameters(env, code, idle)
         (parameters, gm1_dc), _ = core_block(env, idle)
         sparam = model_sparameters(env, parameters)
         noise = model_noise(env, parameters)
@@ -207,17 +237,16 @@ def main():
         sys.exit(f"model: {error}")
 
     print(f"code = {code}")
-    print(f"ct_pf = {parameters.ct * 1e12:.5f}")
-    print(f"rg_ohm = {parameters.rg:.4f}")
-    print(f"gm1_ms = {parameters.gm1 * 1e3:.4f}")
-    print(f"gm1_dc_ms = {gm1_dc * 1e3:.4f}")
-    print(f"gm3_a_per_v3 = {parameters.gm3:.5g}")
-    print(f"en_nv = {parameters.en * 1e9:.5f}")
-    print(f"cout_ff = {parameters.cout * 1e15:.3f}")
-    print(f"gout_us = {parameters.gout * 1e6:.3f}")
+    for figure, name, scale in PARAMETER_FIGURES:
+        print(f"{figure} = {getattr(parameters, name) * scale:.6g}")
+    print(f"gm1_dc_ms = {gm1_dc * 1e3:.6g}")
     print(f"transistor_s21_db = {transistors['s21_f0']:.4f}")
     print(f"s21_db = {sparam['s21_f0']:.4f}")
     print(f"s21_error_db = {abs(sparam['s21_f0'] - transistors['s21_f0']):.4f}")
+    print(f"transistor_s11_f0_db = {transistors['s11_f0']:.4f}")
+    print(f"s11_f0_db = {sparam['s11_f0']:.4f}")
+    print(f"s11_difference = {abs(reflection(sparam) - reflection(transistors)):.5f}")
+    print(f"transistor_s11_db = {transistors['s11_worst']:.4f}")
     print(f"s11_db = {sparam['s11_worst']:.4f}")
     print(f"nf_db = {noise['noise_nf_db']:.4f}")
     print(f"im3_slope_db = {slope:.3f}")

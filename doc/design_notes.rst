@@ -321,6 +321,25 @@ On the earlier input match (Ls at 1.3 nH), the later first decision moved the tr
 so that decision can go either way. In the present design ``make clock-rates`` gives code 17 (599.8 uA) at tt with a
 2 MHz, 1 MHz and 0.5 MHz clock.
 
+Search residue at the fast, hot, low-supply crossing
+-----------------------------------------------------
+
+The three settle cycles above were the first attempt on the residue at the ff, 85 C, 1.14 V, bcs
+crossing. They left 0.1145 step at its first decision, and 0.1004 step once every cell was drawn (residue
+bench at ff_hot_low, outside CI, limit 0.1).
+
+The second attempt looked for the slow drift first. A run at code 16 with the sense path on (whole
+circuit, drawn cells extracted) showed the DAC's hold node falling by 0.163 mV/us at ff_hot_low and by
+0.028 mV/us at tt, with v(b) - v(a) following at 0.195 mV/us, about 0.036 step/us. The track switches
+carry about 10 aA there. An operating point of the step unit alone (2 um by 14.4 um, gate at the held
+0.518 V, schematic) draws 0.344 nA of gate current at ff_hot_low and 58 pA at tt, which is the whole
+drift on 2 pF. The hold capacitor is now two 2 pF units side by side (4 pF, cell area unchanged at
+37595 um2), which halves the drift and the switches' charge step. The residue at ff_hot_low is 0.0751 step
+(first decision, against 0.1004), 0.0369 step at ff_cold, 0.0354 step at ss_hot_bcs (0.016 before) and 0.0308 step at ff_cold_wcs
+(0.053 before), and the trim at tt still ends at
+code 17 (599.8 uA). A third attempt was not needed. What remains at the first decision is mostly the tail
+of the reference sink's kick, which the drift no longer adds to.
+
 Benches that guarded against a hang with a clock
 ------------------------------------------------
 

@@ -1,7 +1,7 @@
 """Core model fit"""
 
 import math
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,9 +11,12 @@ from emmol.lna_bench import FIGURE, BenchError, run_deck
 SWEEP_MV = 40.0
 SWEEP_STEP_MV = 2.0
 POLYNOMIAL_ORDER = 5
-BLOCK_FIGURES = (
-    "op_drain_a", "y11_re", "y11_im", "y21_re", "y21_im", "y22_re", "y22_im", "input_noise",
-)
+TERMINALS = ("g", "s", "d")
+SOURCES = {"g": "vgate", "s": "vsource", "d": "vdrain"}
+ADMITTANCES = tuple(f"y_{row}{column}" for row in TERMINALS for column in TERMINALS)
+BLOCK_FIGURES = ("op_drain_a", "input_noise") + tuple(
+    f"{name}_{part}" for name in ADMITTANCES for part in ("re", "im"))
+GATE, SOURCE, DRAIN = range(3)
 
 
 class FitError(RuntimeError):
@@ -22,32 +25,43 @@ class FitError(RuntimeError):
 
 @dataclass(frozen=True)
 class CoreParameters:
-    ct: float
     rg: float
+    ct: float
+    ggb: float
+    cgb: float
+    gsb: float
+    csb: float
     gm1: float
     gm3: float
-    en: float
-    cout: float
-    gout: float
+    tau: float
+    gmb: float
+    cgx: float
+    csx: float
+    tcas: float
+    gdb: float
+    cdb: float
+    gds: float
+    cds: float
+    gdg: float
+    cdg: float
     vds0: float
+    en: float
 
     def model_line(self, name, gate, source, drain, model="core_model"):
-        return (f"{name} {gate} {source} {drain} {model}\n"
-                f".model {model} emmol_core ct={self.ct:.6e} rg={self.rg:.6e} gm1={self.gm1:.6e} "
-                f"gm3={self.gm3:.6e} en={self.en:.6e} cout={self.cout:.6e} gout={self.gout:.6e} "
-                f"vds0={self.vds0:.6e}")
+        values = " ".join(f"{key}={value:.9e}" for key, value in asdict(self).items())
+        return f"{name} {gate} {source} {drain} {model}\n.model {model} emmol_core {values}"
 
 
 @dataclass(frozen=True)
 class BlockRun:
+    """A block run, whose admittance rows are the currents into gate, source and drain and whose columns
+    are the terminal driven, with ground as the reference."""
     frequency: float
     gate_v: float
     source_v: float
     drain_v: float
     drain_a: float
-    y11: complex
-    y21: complex
-    y22: complex
+    admittance: np.ndarray
     input_noise: float
     sweep_v: np.ndarray
     sweep_a: np.ndarray
@@ -56,15 +70,15 @@ class BlockRun:
 def block_deck(title, includes, instances, gate_v, source_v, drain_v, held, frequency):
     """Deck that holds the core's gate, source and drain at their bias and measures it.
 
-    Gate, source and drain are held by voltage sources, so each is an AC short while another is driven.
-    The drain current is read at the drain source, and a unit transresistance turns it into the noise
-    output.
+    Gate, source and drain are held by voltage sources, so each is an AC short while another is driven,
+    and each source's current is the current into its terminal. The drain current is read at the drain
+    source, and a unit transresistance turns it into the noise output.
     """
     lines = [title]
     lines += [f".include {path}" for path in includes]
     lines += list(instances)
     lines += [
-        f"vgate g 0 dc {gate_v:.9g} ac 1",
+        f"vgate g 0 dc {gate_v:.9g} ac 0",
         f"vsource s 0 dc {source_v:.9g} ac 0",
         f"vdrain d 0 dc {drain_v:.9g} ac 0",
         "hsense sense 0 vdrain 1",
@@ -73,39 +87,37 @@ def block_deck(title, includes, instances, gate_v, source_v, drain_v, held, freq
         lines.append(f"vheld{index} {node} 0 dc {value:.9g}")
     span = SWEEP_MV * 1e-3
     step = SWEEP_STEP_MV * 1e-3
+    # print ten digits, because the fit subtracts admittances that nearly cancel, and echo prints six
     control = [
         "set num_threads=1",
+        "set numdgt=10",
         "op",
-        "let drain_current = -i(vdrain)",
-        'echo "op_drain_a = $&drain_current"',
+        "let op_drain_a = -i(vdrain)",
+        "print op_drain_a",
+    ]
 
-        f"ac lin 1 {frequency} {frequency}",
-        "let y11 = -i(vgate)",
-        "let y21 = -i(vdrain)",
-        "let y11_re = real(y11)",
-        "let y11_im = imag(y11)",
-        "let y21_re = real(y21)",
-        "let y21_im = imag(y21)",
-        'echo "y11_re = $&y11_re"',
-        'echo "y11_im = $&y11_im"',
-        'echo "y21_re = $&y21_re"',
-        'echo "y21_im = $&y21_im"',
+    # one AC run for each driven terminal, reading the current into every terminal
+    for column in TERMINALS:
+        for terminal, source in SOURCES.items():
+            control.append(f"alter @{source}[acmag] = {1 if terminal == column else 0}")
+        control.append(f"ac lin 1 {frequency} {frequency}")
+        for row, source in SOURCES.items():
+            name = f"y_{row}{column}"
+            control += [
+                f"let {name}_re = real(-i({source}))",
+                f"let {name}_im = imag(-i({source}))",
+                f"print {name}_re",
+                f"print {name}_im",
+            ]
 
-        "alter @vgate[acmag] = 0",
-        "alter @vdrain[acmag] = 1",
-        f"ac lin 1 {frequency} {frequency}",
-        "let y22 = -i(vdrain)",
-        "let y22_re = real(y22)",
-        "let y22_im = imag(y22)",
-        'echo "y22_re = $&y22_re"',
-        'echo "y22_im = $&y22_im"',
-
+    control += [
         "alter @vgate[acmag] = 1",
+        "alter @vsource[acmag] = 0",
         "alter @vdrain[acmag] = 0",
         f"noise v(sense) vgate lin 1 {frequency} {frequency}",
         # the spectrum is the current plot, whose number depends on the analyses before it
         "let input_noise = inoise_spectrum",
-        'echo "input_noise = $&input_noise"',
+        "print input_noise",
 
         # tighten the tolerance, because Newton's default stop leaves errors near the cubic term's size
         "option reltol=1e-6",
@@ -162,40 +174,78 @@ def read_block_run(output, sweep_text, frequency, gate_v, source_v, drain_v):
     if np.any(np.diff(sweep[:, 0]) <= 0):
         raise FitError("gate sweep voltages do not rise")
 
+    admittance = np.array([[complex(found[f"y_{row}{column}_re"], found[f"y_{row}{column}_im"])
+                            for column in TERMINALS] for row in TERMINALS])
     return BlockRun(
         frequency=frequency, gate_v=gate_v, source_v=source_v, drain_v=drain_v,
-        drain_a=found["op_drain_a"],
-        y11=complex(found["y11_re"], found["y11_im"]),
-        y21=complex(found["y21_re"], found["y21_im"]),
-        y22=complex(found["y22_re"], found["y22_im"]),
-        input_noise=found["input_noise"],
+        drain_a=found["op_drain_a"], admittance=admittance, input_noise=found["input_noise"],
         sweep_v=sweep[:, 0], sweep_a=sweep[:, 1],
     )
 
 
+def split(admittance, omega):
+    """A branch admittance as a conductance beside a capacitance."""
+    return admittance.real, admittance.imag / omega
+
+
+def require_positive(**values):
+    """Refuse a capacitance, lag or transconductance below zero, which only a garbled run gives."""
+    for name, value in values.items():
+        if not value >= 0:
+            raise FitError(f"{name} = {value:.4g} is negative, so the block run is garbled")
+
+
 def fit_core(run):
-    """Fit the model's parameters to one block run."""
+    """Fit the model's parameters to one block run.
+
+    Every parameter follows in closed form from the admittance matrix, so the model reproduces the
+    matrix exactly at the run's frequency.
+    """
     omega = 2 * math.pi * run.frequency
+    y = run.admittance
+    if y.shape != (3, 3) or not np.all(np.isfinite(y)):
+        raise FitError("the block run holds no whole admittance matrix")
 
-    # input: series rg and ct from the gate impedance
-    if abs(run.y11) == 0:
-        raise FitError("gate admittance is zero")
-    z11 = 1 / run.y11
-    if z11.imag >= 0 or z11.real <= 0:
-        raise FitError(f"gate impedance {z11.real:.3f}{z11.imag:+.3f}j ohm is not a lossy capacitor")
-    rg = z11.real
-    ct = -1 / (omega * z11.imag)
+    # gate-source branch from the gate current under source drive
+    branch = -y[GATE, SOURCE]
+    if abs(branch) == 0:
+        raise FitError("the gate draws no current under source drive")
+    impedance = 1 / branch
+    if impedance.imag >= 0 or impedance.real <= 0:
+        raise FitError(f"gate-source branch {impedance.real:.3f}{impedance.imag:+.3f}j ohm is not a lossy capacitor")
+    rg = impedance.real
+    ct = -1 / (omega * impedance.imag)
 
-    # transconductance on the voltage across ct
-    gm1 = abs(run.y21 * complex(1, omega * rg * ct))
-    if run.y21.real <= 0:
-        raise FitError(f"drain current falls as the gate rises (y21 = {run.y21:.4g})")
+    # transconductance from the source current, then its lag behind the voltage across ct
+    seen = y[GATE, SOURCE] - y[SOURCE, GATE]
+    channel = seen * complex(1, omega * rg * ct)
+    if channel.real <= 0:
+        raise FitError(f"source current falls as the gate rises (transconductance {channel:.4g} S)")
+    inverse = 1 / channel
+    gm1 = 1 / inverse.real
+    tau = inverse.imag * gm1 / omega
 
-    # drain admittance
-    gout = run.y22.real
-    cout = run.y22.imag / omega
-    if gout < 0 or cout <= 0:
-        raise FitError(f"drain admittance {run.y22:.4g} S is not a conductance with a capacitance")
+    # cascode: the drain current under gate drive is (seen - j w cgx) / (1 + j w tcas)
+    passed = y[DRAIN, GATE] - y[GATE, DRAIN]
+    if passed.imag == 0:
+        raise FitError(f"drain current under gate drive {passed:.4g} S holds no phase to fit the cascode")
+    spread = (seen - passed) / complex(0, omega)
+    tcas = spread.imag / passed.imag
+    cgx = spread.real - passed.real * tcas
+
+    # source drive: the drain current is -(seen + gmb + j w csx) / (1 + j w tcas)
+    source_side = -(y[DRAIN, SOURCE] - y[SOURCE, DRAIN]) * complex(1, omega * tcas) - seen
+    gmb, csx = split(source_side, omega)
+
+    # branches to ground and between terminals
+    ggb, cgb = split(y[GATE].sum() - complex(0, omega * cgx), omega)
+    gsb, csb = split(y[SOURCE].sum() - source_side, omega)
+    gdb, cdb = split(y[:, DRAIN].sum(), omega)
+    gds, cds = split(-y[SOURCE, DRAIN], omega)
+    gdg, cdg = split(-y[GATE, DRAIN], omega)
+
+    require_positive(tau=tau, tcas=tcas, cgx=cgx, csx=csx, gmb=gmb, cgb=cgb, csb=csb, cdb=cdb, gds=gds, cds=cds,
+                     cdg=cdg)
 
     # cubic term from the gate sweep, as its Taylor coefficient at the bias
     offset = run.sweep_v - run.gate_v
@@ -208,14 +258,14 @@ def fit_core(run):
     coefficients = np.polynomial.polynomial.polyfit(offset, run.sweep_a, POLYNOMIAL_ORDER)
     gm3 = coefficients[3]
 
-    # input noise, referred from the gate terminal to the voltage across ct
+    # input noise, from the gate terminal to the drain current and back through gm1
     if not run.input_noise > 0:
         raise FitError(f"input noise {run.input_noise} V/sqrt(Hz) is not positive")
-    en = run.input_noise / abs(complex(1, omega * rg * ct))
+    en = run.input_noise * abs(y[DRAIN, GATE]) / gm1
 
     return CoreParameters(
-        ct=ct, rg=rg, gm1=gm1, gm3=gm3, en=en, cout=cout, gout=gout,
-        vds0=run.drain_v - run.source_v,
+        rg=rg, ct=ct, ggb=ggb, cgb=cgb, gsb=gsb, csb=csb, gm1=gm1, gm3=gm3, tau=tau, gmb=gmb, cgx=cgx, csx=csx,
+        tcas=tcas, gdb=gdb, cdb=cdb, gds=gds, cds=cds, gdg=gdg, cdg=cdg, vds0=run.drain_v - run.source_v, en=en,
     ), coefficients[1]
 
 

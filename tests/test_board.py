@@ -29,6 +29,11 @@ def model_deck_lines(module):
     return [line for text in module.model_circuit(env, Parameters()) for line in text.splitlines()]
 
 
+def die_line(line):
+    fields = line.split()
+    return bool(fields) and not fields[0].startswith("*") and "lna_board" not in fields
+
+
 def test_top_runs_the_board_defaults():
     print("reading the 915 MHz top's board")
     nets, board = top_values("lna")
@@ -59,8 +64,8 @@ def test_bands_share_the_die_and_differ_on_the_board():
     assert nets_868 == nets_915
     assert board_868["fq"] == pytest.approx(866.5e6)
     assert board_868["lg"] > board_915["lg"]
-    open_915 = [line for line in subckt_lines("lna") if "lna_board" not in line]
-    open_868 = [line for line in subckt_lines("lna_868") if "lna_board" not in line]
+    open_915 = [line for line in subckt_lines("lna") if die_line(line)]
+    open_868 = [line for line in subckt_lines("lna_868") if die_line(line)]
     assert open_915 == open_868
 
 

@@ -3,11 +3,13 @@
 import math
 import shutil
 import subprocess
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from emmol.lna_bench import FIGURE
 from emmol.model_fit import (FitError, block_deck, fit_core, intercept, read_block_run, run_block,
                              tone_amplitudes, two_tone_window)
 
@@ -16,33 +18,56 @@ CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = 915e6
 OMEGA = 2 * math.pi * FREQUENCY
 KT = 1.380649e-23 * 300.15
+BIAS = (0.5, 0.0, 1.0)
+
+# core_known.sp's own values, rg, ct, gm1 and rout fixed, the rest its defaults
+KNOWN = {
+    "rg": 4.0, "ct": 0.7e-12, "gm1": 15e-3, "gm3": 0.8, "tau": 9e-12, "tcas": 40e-12,
+    "cgb": 0.15e-12, "csb": 0.23e-12, "cgx": 0.12e-12, "csx": 0.09e-12, "gmb": 2.2e-3,
+    "ggb": 50e-6, "gsb": 30e-6, "cdg": 12e-15, "gdg": 2e-6, "cds": 5e-15, "gds": 1 / 8e3,
+    "cdb": 0.2e-12, "gdb": 10e-6, "vds0": 1.0,
+}
+FIXED = ("rg", "ct", "gm1", "gds", "vds0")
+
+# unequal pairs that the fit must not confuse, fed the other way round
+SWAPPED = {"tau": 40e-12, "tcas": 9e-12, "cgb": 0.23e-12, "csb": 0.15e-12, "cgx": 0.09e-12, "csx": 0.12e-12}
 
 
-def known_run(folder, gm3):
+def known_run(folder, **changes):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    deck = block_deck("known core", [CASES / "core_known.sp"], [f"xcore g s d core_known gm3={gm3}"],
-                      0.5, 0.0, 1.0, {}, FREQUENCY)
+    values = {**KNOWN, **changes}
+    settings = " ".join(f"{name}={value:.6g}" for name, value in values.items() if name not in FIXED)
+    deck = block_deck("known core", [CASES / "core_known.sp"], [f"xcore g s d core_known {settings}"],
+                      *BIAS, {}, FREQUENCY)
     output, sweep = run_block(folder, "known", deck)
-    return read_block_run(output, sweep, FREQUENCY, 0.5, 0.0, 1.0)
+    return read_block_run(output, sweep, FREQUENCY, *BIAS), values
 
 
-@pytest.mark.parametrize("gm3", [0.8, -0.8])
-def test_fit_of_a_known_core(tmp_path, gm3):
-    print(f"fitting the known core with gm3 = {gm3}")
-    parameters, gm1_dc = fit_core(known_run(tmp_path, gm3))
-    assert parameters.ct == pytest.approx(0.7e-12, rel=1e-3)
-    assert parameters.rg == pytest.approx(4.0, rel=1e-3)
-    assert parameters.gm1 == pytest.approx(15e-3, rel=1e-3)
-    assert gm1_dc == pytest.approx(15e-3, rel=1e-3)
-    assert parameters.gm3 == pytest.approx(gm3, rel=1e-3)
-    assert parameters.cout == pytest.approx(0.12e-12, rel=1e-3)
-    assert parameters.gout == pytest.approx(1 / 8e3, rel=1e-3)
-    assert parameters.vds0 == pytest.approx(1.0)
+def expected_noise(values):
+    """Noise of rgate and rout referred through gm1, as the fit defines en."""
+    # rgate's noise reaches the drain through the input divider and both lags, rout's reaches it directly
+    divider = abs(complex(1, OMEGA * values["rg"] * values["ct"]))
+    lags = abs(complex(1, OMEGA * values["tau"])) * abs(complex(1, OMEGA * values["tcas"]))
+    gate = 4 * KT * values["rg"] * (values["gm1"] / (divider * lags)) ** 2
+    return math.sqrt(gate + 4 * KT * values["gds"]) / values["gm1"]
 
-    # gate resistor noise reaches ct through the input divider, rout's noise is referred through gm1
-    divider = abs(complex(1, OMEGA * 4.0 * 0.7e-12)) ** 2
-    expected = math.sqrt(4 * KT * 4.0 / divider + 4 * KT / 8e3 / 15e-3 ** 2)
-    assert parameters.en == pytest.approx(expected, rel=1e-2)
+
+@pytest.mark.parametrize("label, changes", [
+    ("as drawn", {}),
+    ("pairs swapped", SWAPPED),
+    ("negative cubic", {"gm3": -0.8}),
+])
+def test_fit_of_a_known_core(tmp_path, label, changes):
+    print(f"fitting the known core, {label}")
+    run, values = known_run(tmp_path, **changes)
+    parameters, gm1_dc = fit_core(run)
+    fitted = asdict(parameters)
+    for name, value in values.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-3), name
+    assert parameters.en == pytest.approx(expected_noise(values), rel=1e-2)
+
+    # rgdg carries drain current that falls as the gate rises
+    assert gm1_dc == pytest.approx(values["gm1"] - values["gdg"], rel=1e-4)
 
 
 def test_model_reproduces_its_fit(tmp_path):
@@ -52,30 +77,47 @@ def test_model_reproduces_its_fit(tmp_path):
     subprocess.run(["openvaf", str(ROOT / "model" / "emmol_core.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
     (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
-    known, _ = fit_core(known_run(tmp_path, 0.8))
+    known, _ = fit_core(known_run(tmp_path)[0])
 
     print("fitting the model with the known core's parameters")
     deck = block_deck("model core", [], known.model_line("ncore", "g", "s", "d").splitlines(),
                       0.0, 0.0, known.vds0, {}, FREQUENCY)
     output, sweep = run_block(tmp_path, "model", deck)
     model, _ = fit_core(read_block_run(output, sweep, FREQUENCY, 0.0, 0.0, known.vds0))
-    for name in ("ct", "rg", "gm1", "gm3", "en", "cout", "gout"):
-        assert getattr(model, name) == pytest.approx(getattr(known, name), rel=1e-3), name
+    for name, value in asdict(known).items():
+        assert getattr(model, name) == pytest.approx(value, rel=1e-3), name
 
 
-def test_missing_and_garbled_block_runs_fail(tmp_path):
-    run = known_run(tmp_path, 0.8)
-    output = (tmp_path / "known.log").read_text()
-    sweep = (tmp_path / "known_sweep.txt").read_text()
-    arguments = (FREQUENCY, 0.5, 0.0, 1.0)
+@pytest.fixture(scope="module")
+def printed_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("known")
+    known_run(folder)
+    return (folder / "known.log").read_text(), (folder / "known_sweep.txt").read_text()
+
+
+def printed(figures):
+    return "".join(f"{key} = {value}\n" for key, value in figures.items())
+
+
+def test_missing_and_garbled_block_runs_fail(printed_run):
+    output, sweep = printed_run
+    arguments = (FREQUENCY, *BIAS)
+    fit_core(read_block_run(output, sweep, *arguments))
 
     print("refusing a missing figure")
     with pytest.raises(FitError):
-        read_block_run(output.replace("y21_re", "y21re"), sweep, *arguments)
+        read_block_run(output.replace("input_noise", "inputnoise"), sweep, *arguments)
+
+    print("refusing a terminal's missing current")
+    figures = dict(FIGURE.findall(output))
+    for part in ("re", "im"):
+        del figures[f"y_sd_{part}"]
+    with pytest.raises(FitError):
+        read_block_run(printed(figures), sweep, *arguments)
 
     print("refusing a repeated figure")
     with pytest.raises(FitError):
-        read_block_run(output + "\ny11_re = 1e-4\n", sweep, *arguments)
+        read_block_run(output + "\ny_gg_re = 1e-4\n", sweep, *arguments)
 
     print("refusing a garbled or short gate sweep")
     lines = sweep.splitlines()
@@ -90,11 +132,46 @@ def test_missing_and_garbled_block_runs_fail(tmp_path):
     with pytest.raises(FitError):
         fit_core(read_block_run(output, sweep, FREQUENCY, 0.51, 0.0, 1.0))
 
-    print("refusing a drain current read with the wrong sign")
-    flipped = output.replace(f"y21_re = ", "y21_re = -", 1)
+
+def swapped(figures, first, second):
+    changed = dict(figures)
+    for part in ("re", "im"):
+        changed[f"{first}_{part}"], changed[f"{second}_{part}"] = figures[f"{second}_{part}"], figures[f"{first}_{part}"]
+    return changed
+
+
+def flipped(figures, name):
+    changed = dict(figures)
+    for part in ("re", "im"):
+        changed[f"{name}_{part}"] = str(-float(figures[f"{name}_{part}"]))
+    return changed
+
+
+def source_and_drain_runs_swapped(figures):
+    for row in "gsd":
+        figures = swapped(figures, f"y_{row}s", f"y_{row}d")
+    return figures
+
+
+def gate_and_source_currents_swapped(figures):
+    for column in "gsd":
+        figures = swapped(figures, f"y_g{column}", f"y_s{column}")
+    return figures
+
+
+@pytest.mark.parametrize("label, garble", [
+    ("source and drain currents swapped in the gate run", lambda figures: swapped(figures, "y_sg", "y_dg")),
+    ("gate and source currents swapped in every run", gate_and_source_currents_swapped),
+    ("source and drain runs swapped", source_and_drain_runs_swapped),
+] + [
+    (f"{name} read with the wrong sign", lambda figures, name=name: flipped(figures, name))
+    for name in ("y_gg", "y_sg", "y_dg", "y_gs", "y_ss", "y_ds", "y_gd", "y_sd", "y_dd")
+])
+def test_garbled_admittance_matrix_fails(printed_run, label, garble):
+    output, sweep = printed_run
+    print(f"refusing a matrix with {label}")
     with pytest.raises(FitError):
-        fit_core(read_block_run(flipped, sweep, *arguments))
-    assert run.y21.real > 0
+        fit_core(read_block_run(printed(garble(dict(FIGURE.findall(output)))), sweep, FREQUENCY, *BIAS))
 
 
 def test_tone_amplitudes_on_uneven_steps():
