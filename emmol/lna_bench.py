@@ -5,7 +5,11 @@ import os
 import re
 import subprocess
 import sys
+import time
+from dataclasses import dataclass
 from pathlib import Path
+
+from emmol.views import ViewError, allowance_view, drawn_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 5
@@ -20,6 +24,9 @@ RAMP_S = 1e-6
 AVERAGE_S = 0.5e-6
 SPARAMETER_SWEEP_HZ = (0.6e9, 1.2e9, 121)
 NOISE_SWEEP_HZ = (0.7e9, 1.1e9, 81)
+CEX_FILE = ROOT / "spice" / "cex_code.sp"
+# sweeps must repeat the single-frequency runs at the centre to this many dB
+SWEEP_AGREEMENT_DB = 0.01
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][-+0-9.eE]*|nan|inf)\b", re.M)
 
 
@@ -27,15 +34,40 @@ class BenchError(RuntimeError):
     pass
 
 
-def held_cex_code(path=ROOT / "spice" / "cex_code.sp"):
-    """The Cex code that every deck holds, read from the one file that sets it."""
-    codes = re.findall(r"^\.param\s+cex_code\s*=\s*(\d+)\s*$", Path(path).read_text(), re.M)
+def held_cex_code(path=CEX_FILE, parameter="cex_code"):
+    """A band's held Cex code, read from the one file that sets it."""
+    codes = re.findall(rf"^\.param\s+{re.escape(parameter)}\s*=\s*(\d+)\s*$", Path(path).read_text(), re.M)
     if len(codes) != 1 or not 0 <= int(codes[0]) <= 7:
-        raise BenchError(f"{Path(path).name} must set cex_code once, to a code from 0 to 7")
+        raise BenchError(f"{Path(path).name} must set {parameter} once, to a code from 0 to 7")
     return int(codes[0])
 
 
 CEX_CODE = held_cex_code()
+
+
+@dataclass(frozen=True)
+class Band:
+    """A band's analog top (its board network), centre, edges and held Cex code, and its sweeps."""
+    top: str
+    centre_hz: float
+    edges_hz: tuple
+    edge_points: int
+    cex_code: int
+    sparameter_sweep: tuple = SPARAMETER_SWEEP_HZ
+    noise_sweep: tuple = NOISE_SWEEP_HZ
+
+
+BAND_915 = Band("lna", F0_HZ, BAND_HZ, 27, CEX_CODE)
+
+
+def band_868(path=CEX_FILE):
+    """The 863 to 870 MHz band on its own board.
+
+    Its code is read only here, so that a fault in it cannot stop the 915 MHz benches. The sweeps step by
+    0.5 MHz, so that 863, 866.5 and 870 MHz are points.
+    """
+    return Band("lna_868", 866.5e6, (863e6, 870e6), 15, held_cex_code(path, "cex_code_868"),
+                (0.6e9, 1.2e9, 1201), (0.7e9, 1.1e9, 801))
 
 
 def environment():
@@ -50,7 +82,7 @@ def environment():
         sys.exit(f"bench: {missing} is not set; run this bench through signoff")
 
 
-def circuit(env, code, sense_on, ramp=False):
+def circuit(env, code, sense_on, ramp=False, band=BAND_915):
     """The whole analog top with its digital pins driven static.
 
     With ramp set, the supplies and the reference current rise from zero, so that a transient starts
@@ -71,7 +103,7 @@ def circuit(env, code, sense_on, ramp=False):
     for bit in range(BITS):
         level = supply if code >> bit & 1 else "0"
         lines.append(f"vcode{bit} code{bit} 0 {level}")
-    lines += cex_sources(supply)
+    lines += cex_sources(supply, band.cex_code)
     # raise sense_en only after start-up, as the logic does, because the DAC tracks its reference while
     # sense_en is low and holds it while high
     if sense_on:
@@ -82,14 +114,14 @@ def circuit(env, code, sense_on, ramp=False):
     lines.append(f"vclk clk 0 {supply}")
     lines.append(
         "xdut rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 "
-        "sense_en cmp vdd_rf vdd vdd_cal 0 lna"
+        f"sense_en cmp vdd_rf vdd vdd_cal 0 {band.top}"
     )
     return lines
 
 
-def cex_sources(level):
-    """Sources that hold the Cex pins at the held code, a high bit at the given level."""
-    return [f"vcex{bit} cex{bit} 0 {level if CEX_CODE >> bit & 1 else '0'}" for bit in range(3)]
+def cex_sources(level, code=CEX_CODE):
+    """Sources that hold the Cex pins at a held code, a high bit at the given level."""
+    return [f"vcex{bit} cex{bit} 0 {level if code >> bit & 1 else '0'}" for bit in range(3)]
 
 
 def run_deck(folder, name, text):
@@ -189,13 +221,13 @@ def read_final_voltages(path):
     return voltages
 
 
-def settle(env, name, code, sense_on, settle_s=SETTLE_S):
+def settle(env, name, code, sense_on, settle_s=SETTLE_S, band=BAND_915):
     """Transient from a cold start to a settled state, with supply currents averaged at its end.
 
     Supply and sense currents are taken from a transient, not from an operating point, because a failed
     operating point can leave the comparator latch or the bias loop at a false solution.
     """
-    lines = circuit(env, code, sense_on, ramp=True) + ["rsource rfin 0 50", "rload rfout 0 50"]
+    lines = circuit(env, code, sense_on, ramp=True, band=band) + ["rsource rfin 0 50", "rload rfout 0 50"]
     start = settle_s - AVERAGE_S
     # M1 carries the whole vdd_rf current. The replica's current is the vdd_cal current less the reference
     # sink, read at the sink's switch in the DAC, because a drawn cell's devices are renumbered by extraction.
@@ -231,12 +263,12 @@ def settle(env, name, code, sense_on, settle_s=SETTLE_S):
     return figures
 
 
-def trim_search(env):
+def trim_search(env, band=BAND_915):
     """Binary search as the logic runs it, with the comparator's decision taken from v(b) - v(a)."""
     code = 0
     for bit in reversed(range(BITS)):
         trial = code | 1 << bit
-        figures = settle(env, f"trial_{trial:02d}", trial, sense_on=True)
+        figures = settle(env, f"trial_{trial:02d}", trial, sense_on=True, band=band)
         too_high = figures["vab"] > 0
         print(f"bench: trial code {trial:2d}  v(b)-v(a) = {figures['vab'] * 1e3:+.2f} mV"
               f"  core {figures['core_a'] * 1e6:.1f} uA  -> {'clear' if too_high else 'keep'}",
@@ -256,17 +288,17 @@ PORTS = [
 ]
 
 
-def idle_run(env, name, code, state, lines, control, keys=()):
+def idle_run(env, name, code, state, lines, control, keys=(), band=BAND_915):
     """A run of the idle circuit from its settled state, refused if its operating point left that state."""
     operating_point = ["op", "let rf_current = -i(vrf)", 'echo "op_core_a = $&rf_current"']
-    figures = simulate(env, name, circuit(env, code, sense_on=False) + nodesets(state) + lines,
+    figures = simulate(env, name, circuit(env, code, sense_on=False, band=band) + nodesets(state) + lines,
                        operating_point + control)
     require(figures, ("op_core_a", *keys), name)
     check_operating_point(figures["op_core_a"], state, name)
     return figures
 
 
-def small_signal(env, code, state, name="sparam"):
+def small_signal(env, code, state, name="sparam", band=BAND_915):
     control = [
         "sp lin 100 0.1e9 10e9",
         "let delta = s_1_1*s_2_2 - s_1_2*s_2_1",
@@ -274,14 +306,14 @@ def small_signal(env, code, state, name="sparam"):
         "meas sp mu_min min mu",
         "meas sp mu_min_hz min_at mu",
         "meas sp mu_band_min min mu from=0.5e9 to=2e9",
-        f"sp lin 27 {BAND_HZ[0]} {BAND_HZ[1]}",
+        f"sp lin {band.edge_points} {band.edges_hz[0]} {band.edges_hz[1]}",
         "let s11 = db(s_1_1)",
         "let s21 = db(s_2_1)",
         "meas sp s11_worst max s11",
-        f"meas sp s21_f0 find s21 at={F0_HZ}",
+        f"meas sp s21_f0 find s21 at={band.centre_hz}",
     ]
     return idle_run(env, name, code, state, PORTS, control,
-                    ("mu_min", "mu_min_hz", "mu_band_min", "s11_worst", "s21_f0"))
+                    ("mu_min", "mu_min_hz", "mu_band_min", "s11_worst", "s21_f0"), band)
 
 
 def check_operating_point(core_a, state, name):
@@ -300,11 +332,12 @@ def source_resistor(env, name, node1, node2, ohm):
     return f"{name} {node1} {node2} {ohm} dtemp={T0_KELVIN - 273.15 - env['temp']:.6g}"
 
 
-def noise_figure(env, code, state, impedance=complex(SOURCE_OHM, 0.0), name="noise"):
-    """NF against a source of the given impedance held at 290 K, with a noiseless 50 ohm load."""
+def noise_figure(env, code, state, impedance=complex(SOURCE_OHM, 0.0), name="noise", band=BAND_915):
+    """NF at the band's centre against a source of the given impedance held at 290 K, with a noiseless 50 ohm
+    load."""
     if impedance.real <= 0:
         raise ValueError(f"source resistance must be positive, got {impedance}")
-    omega = 2 * math.pi * F0_HZ
+    omega = 2 * math.pi * band.centre_hz
     lines = [
         "vsource source 0 dc 0 ac 1",
         source_resistor(env, "rsource", "source", "reactance", impedance.real),
@@ -319,18 +352,19 @@ def noise_figure(env, code, state, impedance=complex(SOURCE_OHM, 0.0), name="noi
         lines.append("rdcpath rfin 0 1e9 noisy=0")
     else:
         lines.append("vshort reactance rfin 0")
-    return idle_run(env, name, code, state, lines, spot_noise_lines(impedance.real), ("noise_nf_db",))
+    return idle_run(env, name, code, state, lines, spot_noise_lines(impedance.real, band.centre_hz), ("noise_nf_db",),
+                    band)
 
 
-def spot_noise_lines(source_ohm):
-    """Control lines that print NF at 915 MHz, from vsource behind source_ohm to v(rfout).
+def spot_noise_lines(source_ohm, frequency=F0_HZ):
+    """Control lines that print NF at one frequency, from vsource behind source_ohm to v(rfout).
 
     The deck must hold the source resistor at 290 K and mark the load noisy=0, and run nothing before
     them but an operating point.
     """
     return [
-        f"ac lin 1 {F0_HZ} {F0_HZ}",
-        f"noise v(rfout) vsource lin 1 {F0_HZ} {F0_HZ}",
+        f"ac lin 1 {frequency} {frequency}",
+        f"noise v(rfout) vsource lin 1 {frequency} {frequency}",
         "let output_noise = noise1.onoise_spectrum",
         "let gain = abs(ac1.v(rfout))",
         f"let source_noise = sqrt(4*{BOLTZMANN}*{T0_KELVIN}*{source_ohm})*gain",
@@ -380,16 +414,16 @@ def sweep_table(env, name, file, names, points):
     return table
 
 
-def sparameter_sweep(env, code, state, name="sparameters"):
-    """S-parameters over frequency at the trimmed code, written to NAME.txt."""
+def sparameter_sweep(env, code, state, name="sparameters", band=BAND_915):
+    """S-parameters over the band's sweep at the trimmed code, written to NAME.txt."""
     file = f"{name}.txt"
     (env["folder"] / file).unlink(missing_ok=True)
-    idle_run(env, name, code, state, PORTS, sparameter_lines(file))
-    return sweep_table(env, name, file, ("frequency", "s11_db", "s21_db", "s22_db"), SPARAMETER_SWEEP_HZ[2])
+    idle_run(env, name, code, state, PORTS, sparameter_lines(file, band.sparameter_sweep), band=band)
+    return sweep_table(env, name, file, ("frequency", "s11_db", "s21_db", "s22_db"), band.sparameter_sweep[2])
 
 
-def noise_sweep(env, code, state, name="noise_figure"):
-    """NF over frequency with the 50 ohm source and noiseless load of noise_figure, written to NAME.txt."""
+def noise_sweep(env, code, state, name="noise_figure", band=BAND_915):
+    """NF over the band's sweep with the 50 ohm source and noiseless load of noise_figure, written to NAME.txt."""
     file = f"{name}.txt"
     (env["folder"] / file).unlink(missing_ok=True)
     lines = [
@@ -397,9 +431,75 @@ def noise_sweep(env, code, state, name="noise_figure"):
         source_resistor(env, "rsource", "source", "rfin", SOURCE_OHM),
         f"rload rfout 0 {SOURCE_OHM} noisy=0",
     ]
-    idle_run(env, name, code, state, lines, noise_lines(file, SOURCE_OHM))
+    idle_run(env, name, code, state, lines, noise_lines(file, SOURCE_OHM, band.noise_sweep), band=band)
 
     # KLU gives wrong .noise results, so refuse a run that used it
     if re.search(r"Using KLU", (env["folder"] / f"{name}.log").read_text()):
         raise BenchError(f"{name}: ngspice solved the noise run with KLU")
-    return sweep_table(env, name, file, ("frequency", "nf_db"), NOISE_SWEEP_HZ[2])
+    return sweep_table(env, name, file, ("frequency", "nf_db"), band.noise_sweep[2])
+
+
+def check_sweep(table, name, expected_db, label, frequency=F0_HZ):
+    """Refuse a sweep that does not repeat the single-frequency run at the given frequency."""
+    swept_db = value_at(table, name, frequency)
+    if abs(swept_db - expected_db) > SWEEP_AGREEMENT_DB:
+        raise BenchError(f"{label} at {frequency / 1e6:g} MHz is {swept_db:.4f} dB in the sweep and "
+                         f"{expected_db:.4f} dB alone")
+
+
+def allowance_environment(env, bench="rf"):
+    """The bench's environment with the drawn cells' MOS at the kit's pre-layout allowance."""
+    text, changed = allowance_view(Path(env["netlist"]).read_text(), drawn_cells())
+    netlist = env["folder"] / "cells_allowance.spice"
+    netlist.write_text(text)
+    print(f"{bench}: allowance view with " + ", ".join(f"{count} MOS in {cell}" for cell, count in changed.items()),
+          file=sys.stderr, flush=True)
+    return {**env, "netlist": str(netlist)}
+
+
+def rf_bench(band, bench):
+    """One band's rf bench: its own trim, S-parameters and NF in both views, and the datasheet's sweeps."""
+    env = environment()
+    try:
+        code = trim_search(env, band)
+        sensing = settle(env, "trimmed_sense", code, sense_on=True, band=band)
+        idle = settle(env, "trimmed_idle", code, sense_on=False, band=band)
+        sparam = small_signal(env, code, idle, band=band)
+        noise = noise_figure(env, code, idle, band=band)
+
+        # repeat S-parameters and noise from the same settled state with the pre-layout allowance, because
+        # pre_layout changes only capacitance and leaves the operating point alone
+        allowance = allowance_environment(env, bench)
+        sparam_allowance = small_signal(allowance, code, idle, name="sparam_allowance", band=band)
+        noise_allowance = noise_figure(allowance, code, idle, name="noise_allowance", band=band)
+
+        # write the sweeps for the datasheet
+        start = time.monotonic()
+        sparameters = sparameter_sweep(env, code, idle, band=band)
+        noise_spectrum = noise_sweep(env, code, idle, band=band)
+        check_sweep(sparameters, "s21_db", sparam["s21_f0"], "S21", band.centre_hz)
+        check_sweep(noise_spectrum, "nf_db", noise["noise_nf_db"], "NF", band.centre_hz)
+        print(f"{bench}: wrote sparameters.txt ({len(sparameters['frequency'])} points) and noise_figure.txt "
+              f"({len(noise_spectrum['frequency'])} points) in {time.monotonic() - start:.1f} s",
+              file=sys.stderr, flush=True)
+    except (BenchError, ViewError) as error:
+        sys.exit(f"{bench}: {error}")
+
+    print(f"code = {code}")
+    print(f"core_ua = {idle['core_a'] * 1e6:.3f}")
+    print(f"core_sense_ua = {sensing['core_a'] * 1e6:.3f}")
+    print(f"balance_mv = {sensing['vab'] * 1e3:.3f}")
+    print(f"replica_error_pct = {(sensing['core_a'] / sensing['replica_a'] - 1) * 100:.3f}")
+    print(f"drain_difference_mv = {sensing['drain_difference_v'] * 1e3:.3f}")
+    print(f"sense_ua = {idle['cal_a'] * 1e6:.4f}")
+    print(f"vrfout_mv = {idle['vrfout'] * 1e3:.4f}")
+    print(f"nf_db = {noise['noise_nf_db']:.4f}")
+    print(f"s21_db = {sparam['s21_f0']:.4f}")
+    print(f"s11_db = {sparam['s11_worst']:.4f}")
+    print(f"mu_min = {sparam['mu_min']:.6f}")
+    print(f"mu_min_ghz = {sparam['mu_min_hz'] / 1e9:.3f}")
+    print(f"mu_band_min = {sparam['mu_band_min']:.4f}")
+    print(f"nf_allowance_db = {noise_allowance['noise_nf_db']:.4f}")
+    print(f"s21_allowance_db = {sparam_allowance['s21_f0']:.4f}")
+    print(f"s11_allowance_db = {sparam_allowance['s11_worst']:.4f}")
+    print(f"mu_allowance_min = {sparam_allowance['mu_min']:.6f}")

@@ -36,9 +36,13 @@ xboard g1 g s d m vdd_rf vss lna_board
 .ends lna
 
 * the closed loop on the 868 MHz board
-* Lg + Ls grows by (915/866.5)^2 against the same Ct, and the drain tank and match inductors by about
-* the same ratio. Ls is kept, because it sets Re(Zin) with gm and Ct.
 .subckt lna_868 rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss
 xopen rfin rfout iref clk cex0 cex1 cex2 code0 code1 code2 code3 code4 sense_en cmp vdd_rf vdd vdd_cal vss bdrain bdrain g1 g s d m lna_open
-xboard g1 g s d m vdd_rf vss lna_board lg=24.8n ls=2.6n ld=42.4n lm=37.9n fq=866.5e6
+* lg: Lg + Ls of the 915 MHz board grown by (915/866.5)^2 gives 24.8 nH, and code 1's 20 fF less Ct
+* asks 0.2 nH more, which centres the input between the two gate-capacitance views over the corners
+* ls: kept, because it sets Re(Zin) with gm and Ct and the replica's source resistor matches its DC drop
+* ld: 40 nH, not the scaled 42.4 nH, so that the tank peaks near 925 MHz at tt and ss_hot with the gate
+* allowance still peaks near the band
+* lm: the 915 MHz value scaled by the same ratio, which keeps S21 at tt
+xboard g1 g s d m vdd_rf vss lna_board lg=25n ls=2.6n ld=40n lm=37.9n fq=866.5e6
 .ends lna_868

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from emmol.lna_bench import (
-    BenchError, noise_lines, read_table, simulate, source_resistor, sparameter_lines, sweep_table, value_at,
+    BAND_915, BenchError, band_868, noise_lines, read_table, simulate, source_resistor, sparameter_lines, sweep_table,
+    value_at,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,6 +52,35 @@ def test_sparameters_of_an_unequal_pad(env):
     for name, value in zip(("s11_db", "s21_db", "s22_db"), expected):
         assert table[name] == pytest.approx([value] * SWEEP[2], abs=1e-3)
     assert value_at(table, "s21_db", 0.9e9) == pytest.approx(expected[1], abs=1e-3)
+
+
+@pytest.mark.parametrize("band, frequencies", [
+    (BAND_915, (915e6,)),
+    (band_868(), (863e6, 866.5e6, 870e6)),
+])
+def test_band_sweeps_hold_their_points(env, band, frequencies):
+    # the bench reads its sweeps at the centre, and the 868 MHz band keeps both edges as points too
+    print(f"running the sweeps of {band.top} on a resistive pad")
+    pad = ["rseries rfin rfout 50", "rshunt rfout 0 200"]
+    ports = ["vport1 rfin 0 dc 0 ac 1 portnum 1 z0=50", "vport2 rfout 0 dc 0 ac 0 portnum 2 z0=50"]
+    simulate(env, "pad", pad + ports, sparameter_lines("pad.txt", band.sparameter_sweep))
+    sparameters = sweep_table(env, "pad", "pad.txt", ("frequency", "s11_db", "s21_db", "s22_db"),
+                              band.sparameter_sweep[2])
+    source = ["vsource source 0 dc 0 ac 1", "rsource source rfin 50", "rload rfout 0 50 noisy=0", ".temp 16.85"]
+    simulate(env, "network", ["rseries rfin rfout 50"] + source, noise_lines("network.txt", 50.0, band.noise_sweep))
+    noise = sweep_table(env, "network", "network.txt", ("frequency", "nf_db"), band.noise_sweep[2])
+
+    assert band.centre_hz in frequencies
+    for frequency in frequencies:
+        assert value_at(sparameters, "s21_db", frequency) == pytest.approx(-4.861, abs=1e-3)
+        assert value_at(noise, "nf_db", frequency) == pytest.approx(10 * math.log10(2.0), abs=2e-3)
+
+
+def test_868_band_edges():
+    band = band_868()
+    assert (band.top, band.centre_hz, band.edges_hz) == ("lna_868", 866.5e6, (863e6, 870e6))
+    # the in-band S11 sweep steps by 0.5 MHz
+    assert (band.edges_hz[1] - band.edges_hz[0]) / (band.edge_points - 1) == 0.5e6
 
 
 # ngspice 45 gives a resistor with an instance temp the noise of TNOM plus that temp, 317 K for 16.85 C,

@@ -5,7 +5,9 @@ import subprocess
 
 import pytest
 
-from emmol.lna_bench import CEX_CODE, FIGURE, BenchError, read_final_voltages, require
+from emmol.lna_bench import (
+    BAND_915, CEX_CODE, FIGURE, BenchError, band_868, circuit, held_cex_code, read_final_voltages, require,
+)
 
 
 def run_deck(folder, text):
@@ -80,7 +82,6 @@ meas tran delivered_a avg delivered from=0.5u to=1u
 
 def test_held_cex_code_is_read_from_its_one_file(tmp_path):
     print("reading the held Cex code, and refusing a file that sets it twice or not at all")
-    from emmol.lna_bench import held_cex_code
     assert held_cex_code() == CEX_CODE
     code = tmp_path / "cex_code.sp"
     code.write_text("* Held Cex code\n.param cex_code=5\n")
@@ -94,3 +95,31 @@ def test_held_cex_code_is_read_from_its_one_file(tmp_path):
     code.write_text("* nothing\n")
     with pytest.raises(BenchError):
         held_cex_code(code)
+
+
+def test_each_band_reads_its_own_code(tmp_path):
+    print("reading the two bands' codes from one file, each under its own name")
+    code = tmp_path / "cex_code.sp"
+    code.write_text(".param cex_code=2\n.param cex_code_868=6\n")
+    assert held_cex_code(code) == 2
+    assert held_cex_code(code, "cex_code_868") == 6
+    assert band_868(code).cex_code == 6
+
+    # a file without the second band's code stops only that band
+    code.write_text(".param cex_code=2\n")
+    assert held_cex_code(code) == 2
+    with pytest.raises(BenchError, match="cex_code_868"):
+        band_868(code)
+
+
+def test_circuit_runs_the_band_top_at_its_code():
+    print("checking the top and the Cex pins that each band's circuit drives")
+    env = {"header": "header.spice", "netlist": "cells.spice"}
+    band = band_868()
+    for chosen in (BAND_915, band):
+        lines = circuit(env, 17, sense_on=False, band=chosen)
+        assert lines[-1].split()[-1] == chosen.top
+        levels = [line.split()[-1] for line in lines if line.startswith("vcex")]
+        assert levels == ["{vdd}" if chosen.cex_code >> bit & 1 else "0" for bit in range(3)]
+    assert circuit(env, 17, sense_on=False) == circuit(env, 17, sense_on=False, band=BAND_915)
+    assert (BAND_915.top, band.top) == ("lna", "lna_868")
