@@ -452,7 +452,8 @@ lna_bias_mirror    4198.4      MB's cascode copy, level shift, gate drive, start
 lna_replica        2165.9      MR's cascode and source resistor
 lna_rppd_pair      1440.0      R_a and R_b in one row with dummies, PMOS header
 lna_dac            37594.6     diode and 10 x iref sink in one long-unit array, code sources in one
-                               PMOS array, switches, input inverters, 2 pF hold capacitor
+                               PMOS array, switches, input inverters, 4 pF hold capacitor in two
+                               units
 lna_comparator     8698.5      cross-coupled input pair, balance resistors, mirrored input
                                capacitors and latch halves, strobe gate, SR latch
 lna_output_match   11819.9     shunt capacitor at the drain, output DC block (two 5 pF units)

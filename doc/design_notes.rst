@@ -334,11 +334,20 @@ circuit, drawn cells extracted) showed the DAC's hold node falling by 0.163 mV/u
 carry about 10 aA there. An operating point of the step unit alone (2 um by 14.4 um, gate at the held
 0.518 V, schematic) draws 0.344 nA of gate current at ff_hot_low and 58 pA at tt, which is the whole
 drift on 2 pF. The hold capacitor is now two 2 pF units side by side (4 pF, cell area unchanged at
-37595 um2), which halves the drift and the switches' charge step. The residue at ff_hot_low is 0.0751 step
-(first decision, against 0.1004), 0.0369 step at ff_cold, 0.0354 step at ss_hot_bcs (0.016 before) and 0.0308 step at ff_cold_wcs
-(0.053 before), and the trim at tt still ends at
-code 17 (599.8 uA). A third attempt was not needed. What remains at the first decision is mostly the tail
-of the reference sink's kick, which the drift no longer adds to.
+37595 um2), which halves the drift and the switches' charge step. With it the residue at ff_hot_low read
+0.0751 step (first decision, against 0.1004), 0.0369 at ff_cold, 0.0354 at ss_hot_bcs and 0.0308 at
+ff_cold_wcs.
+
+The whole signoff run then failed search_settling at ss_cold with 0.531 step and read 0.101 at ss_hot. Every
+decision at ss_cold sat about 3 mV (half a step) from its settled value, so this was an offset, not a drift.
+The 0.5 um track switches, weakly on at the slow corners, no longer charged 4 pF to iref before sense_en
+rose: at ss_cold the hold node was still 1.6 mV below iref 1.9 us after the supplies were up, and the search
+and the settled runs raise sense_en at different times after start-up. The track switches are now 2 um wide,
+which puts the hold node within 1 uV of iref at that time. Their channel charge is still complementary and
+lands on twice the capacitance. The residue bench (drawn cells extracted) then reads 0.0224, 0.0186, 0.0129 and 0.0457 step at tt,
+ss_hot, ss_cold and ff_cold, and 0.0701, 0.0139 and 0.0384 step at the ff_hot_low, ss_hot_bcs and
+ff_cold_wcs crossings (outside CI), and the trim at ss_cold ends at code 18 (596.4 uA). A third attempt was not needed.
+What remains at the first decision at ff_hot_low is mostly the tail of the reference sink's kick.
 
 Benches that guarded against a hang with a clock
 ------------------------------------------------
@@ -470,3 +479,70 @@ The comparator's 20 samples first suggested that the drawn comparator spreads 1.
 schematic. Over 100 samples (``signoff sim signoff/lna_comparator.toml comparator_offset --samples 100``, with
 and without ``--schematic``, outside CI) the two read 0.95 and 1.02 mV, so most of that gap was the spread of
 a 20-sample estimate.
+
+Core model with the whole admittance
+------------------------------------
+
+The first model put every admittance of the core between gate and source and kept gm real. Its S21 read
+0.47 dB from the transistors' at tt and 1.02 dB at ff_cold, and its worst S11 -12.5 dB against -15.8 dB
+(model bench, drawn cells extracted). The block run now drives the gate, the source and the drain in turn
+and reads all three currents, and the model takes its elements from the whole matrix (Core model document).
+
+A model with only the gate's and the source's capacitance to ground, a drain-gate capacitance and a lag on
+gm still missed. With one channel current leaving the source and entering the drain, taking gm from the
+drain current left S11 0.069 to 0.074 from the transistors', and taking it from the source current left
+S21 up to 0.18 dB off. Under gate drive the drain current lags the source current by about 15 degrees and is
+2 to 3% smaller, because the cascode node's capacitance takes part of it to ground. The model now holds a
+cascode node with the gate's and the source's coupling into it and a second lag to the drain, and a
+source-voltage term (gmb). Its S21 agrees within 0.005 dB and its S11 at 915 MHz within 0.0037 at every
+corner, which is the floor of the runs themselves: a test-only core that takes the measured matrix entry by
+entry gives the same figures.
+
+Taking Cgb from the gate's column sum, Im(Y11 + Y21 + Y31)/w, gave about -317 fF at tt. That sum is
+dominated by the channel current that the cascode node loses to ground, not by the gate's capacitance, so
+the fit takes Cgb from the gate's row sum less the gate's coupling into the cascode node.
+
+ngspice's echo prints six digits whatever numdgt is set to. On the known-answer core with its values
+swapped, that moved the fitted gsb by 0.25% through the cascode lag. The block run now prints the matrix
+with print and numdgt set to 10.
+
+The fitted source conductance to ground (gsb) is about -80 uS at every corner. It is an effective value:
+the model holds its cascode node at AC ground, where the transistors' cascode node moves, and the fit folds
+that into gsb. The model sets no DC current through it, and its noise and two-tone runs are stable.
+
+The 868 MHz band
+----------------
+
+The plan's starting values (Lg + Ls grown by (915/866.5)^2, Ld and the match inductor by about the same
+ratio, Cex code 2) met every limit of the band at once. The rf_868 bench then set the values for the
+margins. Cex code 1 gives about 0.1 dB more S21 and 0.03 dB less NF than code 2 at the same centring, and
+keeps one bank step below it. Code 1 has 20 fF less Ct, which Lg at 25.0 nH instead of 24.8 nH takes up: the
+worst S11 over the corners and both views is -13.81 dB at 25.0 nH, -13.55 dB at 24.8 nH and -13.40 dB at
+25.2 nH. Ld at 40 nH instead of the scaled 42.4 nH puts the drain tank's peak near 925 MHz at tt, so that at
+ss_hot in the allowance view it still peaks near the band, and the worst S21 rises from 9.74 to 9.95 dB.
+The match inductor keeps its scaled 37.9 nH, where the worst S21 is flat from 36 nH and S21 at tt stays
+above 12 dB.
+
+S11 over the corners and views cannot be centred below about -13.8 dB. Lg and the Cex code only move the
+input along the span between ss_cold in the allowance view and ff_cold in the post-layout view, and the
+915 MHz band has the same spread (-12.95 and -13.75 dB at its ends).
+
+ind_q10 sets its series resistance from fq, so the 868 MHz board's Ls has 0.079 ohm less DC resistance than
+the 915 MHz board's, which a real inductor would not have. The band's core current reads about 0.12% above
+the 915 MHz band's and its replica error 0.12 to 0.14 points higher. This is an artefact of the lumped
+inductor and is small against the rows.
+
+S21 with the allowance at ss_hot
+--------------------------------
+
+S21 in the allowance view at ss_hot is 9.19 dB at 915 MHz, under the plan's design margin of 9.5 dB (the row
+itself is 8 dB and is met). The 915 MHz board was tried with the full rf bench, trim included, at every
+corner through a temporary top. A grid of Ld from 31 to 38 nH by the match inductor from 30 to 38 nH (Lg
+22 nH, Ls 2.6 nH, code 2) peaks at 9.39 dB (Ld 32.5 nH, match inductor 36.5 nH), and costs 0.44 dB of S21 at
+tt. Reaching 9.5 dB took either Ls at 2.3 nH (9.52 dB), which moves the replica's error about 0.27 points
+toward its 0.5% limit at ss_hot and leaves S11 at tt 0.09 dB inside its -14 dB margin, or Cex code 0
+(9.51 dB), which puts Cex below the core's own row and leaves no bank step below. The output network only
+re-centres the drain tank. What sets this corner is the input stage's gm over Ct at 85 C with the allowance's
+capacitance, against Q-10 inductors and the fixed on-die shunt capacitor. The 915 MHz board is therefore
+kept, and the margin stays 0.31 dB short. The 868 MHz band reaches 9.95 dB there, because of its lower
+frequency.

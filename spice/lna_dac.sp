@@ -115,9 +115,9 @@ xnsd b sensed sinkd vss sg13_lv_nmos w=20u l=0.13u ng=10       ; drain side swit
 * held copy of iref for the steps
 * The step reference samples iref while sense_en is low and holds it while high, so the sink's
 * gate charge, which kicks iref by up to 0.1 V when sense_en rises, never reaches the current DAC.
-* track switch, small for low charge injection
-xthn iref senseb hold vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xthp iref sensed hold vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* track switch, wide enough to track onto 4 pF within 2 us at ss_cold, complementary against injection
+xthn iref senseb hold vss sg13_lv_nmos w=2u l=0.13u ng=1
+xthp iref sensed hold vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * 4 pF hold against switch charge injection and the step unit's gate current (0.34 nA at ff, 85 C)
 xch0 hold vss cap_cmim w=36.5u l=36.5u
 xch1 hold vss cap_cmim w=36.5u l=36.5u
