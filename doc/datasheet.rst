@@ -6,7 +6,8 @@ SG13G2 with sg13_lv MOS at 1.2 V. It draws 600 uA in its RF core and about 0.8 m
 inductively degenerated cascode whose input device carries an extra gate-source capacitor Cex, so that the
 noise match and the 50 ohm input match hold together at that one current (power-constrained simultaneous
 noise and input matching, PCSNIM). At start-up a 5-bit successive-approximation loop sets the core current
-to 60 times the reference current at every corner, and then turns its sense path off.
+to 60 times the reference current at every corner, and then turns its sense path off. The same die serves
+the 863 to 870 MHz band of IEEE 802.15.4 on a second board network with its own Cex code (Bands).
 
 Key figures at the typical corner (rf and trim benches, drawn cells extracted, post-layout view):
 
@@ -81,7 +82,7 @@ temperature            -20 to 85 C
 iref                   10 uA into the pin
 clk                    1 MHz (rated), rail to rail
 source and load        50 ohm
-Cex code               2 at every corner
+Cex code               2 (915 MHz band) or 1 (868 MHz band), held
 =====================  ===================================================
 
 The figures below are given at four corners: tt (typical, 1.20 V, 27 C), ss_hot (slow, 1.14 V, 85 C,
@@ -193,18 +194,18 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - rf
      - extracted
    * - mu, least from 0.5 to 2 GHz
-     -
-     - 1.015
-     - 1.015
-     - 1.015
-     - 1.016
+     - 
+     - 1.0151
+     - 1.0146
+     - 1.0145
+     - 1.0157
      - rf
      - extracted
    * - core current after trim, uA
      - 552 to 648
      - 599.8
      - 602.3
-     - 596.5
+     - 596.4
      - 609.3
      - trim
      - extracted
@@ -217,11 +218,11 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - trim
      - extracted
    * - sense current after done, uA
-     - at most 1
-     - 0.052
-     - 0.005
-     - -0.003
-     - 0.228
+     - below 1
+     - 0.061
+     - 0.008
+     - -0.004
+     - 0.237
      - trim
      - extracted
    * - total supply power after done, mW
@@ -244,7 +245,7 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - 552 to 648
      - 599.8
      - 602.3
-     - 596.5
+     - 596.4
      - 609.3
      - startup
      - extracted
@@ -258,14 +259,14 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - extracted
    * - largest search residue, DAC steps
      - at most 0.1
-     - 0.030
-     - 0.018
-     - 0.017
-     - 0.063
+     - 0.022
+     - 0.019
+     - 0.013
+     - 0.046
      - residue
      - extracted
    * - M1 against the replica at code 16, %
-     - -0.5 to 0.5
+     - within 0.5
      - +0.03
      - +0.42
      - +0.12
@@ -273,7 +274,7 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - replica
      - extracted
    * - comparator trip point against the balance, %
-     - -0.7 to 0.7
+     - within 0.7 at tt and ss_cold
      - -0.09
      -
      - -0.07
@@ -281,19 +282,27 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - comparator
      - extracted
    * - model S21 less the transistors' S21, dB
-     - at most 0.5 at tt
-     - 0.47
-     - 0.14
-     - 0.01
-     - 1.02
+     - at most 0.5 at tt, 0.25 at every corner
+     - 0.004
+     - 0.005
+     - 0.005
+     - 0.002
+     - model
+     - model and extracted
+   * - model S11 at 915 MHz less the transistors', magnitude
+     - at most 0.05
+     - 0.0034
+     - 0.0032
+     - 0.0030
+     - 0.0037
      - model
      - model and extracted
    * - IIP3 of the model, dBm (stretch)
      - at least -15
-     - -11.16
-     - -11.46
-     - -10.38
-     - -10.44
+     - -11.38
+     - -10.71
+     - -9.88
+     - -11.59
      - model
      - model
    * - NF less the fitted NFmin, dB (stretch)
@@ -305,7 +314,7 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - noisefit
      - extracted
 
-The 20-sample mismatch run of the trim bench at tt gives core currents from 584.8 to 634.3 uA. The
+The 20-sample mismatch run of the trim bench at tt gives core currents from 584.2 to 628.4 uA. The
 comparator's own configuration gives an offset sigma of 1.28 mV over 20 samples at tt (1.02 mV over
 100 samples, outside CI), and the DAC's own
 configuration a spread of its reference sink of 0.14% (sigma over mean, 20 samples), both on the drawn
@@ -320,6 +329,100 @@ cells extracted).
 .. figure:: rf_noise_figure.png
 
    NF against frequency from a 290 K, 50 ohm source, at the four corners (rf bench, drawn cells extracted).
+
+Bands
+-----
+
+The die serves each band with its own board network (spice/lna_board.sp: Lg, Ls, Ld and the match inductor)
+and its own held Cex code (spice/cex_code.sp). The top lna runs the 915 MHz board, the board subcircuit's
+defaults, and the top lna_868 runs the 868 MHz board. Both bands trim the same core current. Use these values
+on your board:
+
+==================================  ================  ================
+application value                   902 to 928 MHz    863 to 870 MHz
+==================================  ================  ================
+Lg                                  22 nH             25 nH
+Ls                                  2.6 nH            2.6 nH
+Ld                                  38 nH             40 nH
+match inductor                      34 nH             37.9 nH
+inductor Q (models)                 10 at 915 MHz     10 at 866.5 MHz
+Cex code (cex2 cex1 cex0)           2 (0 1 0)         1 (0 0 1)
+==================================  ================  ================
+
+The 868 MHz band's figures come from the rf_868 bench in ``signoff run signoff/emmol.toml`` (drawn cells
+extracted), which runs its own trim on lna_868. Its limits are the specification's, with S11 held from 863
+to 870 MHz. The 915 MHz band's figures are in the results above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 9 9 9 9
+
+   * - 863 to 870 MHz, rf_868 bench
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - NF at 866.5 MHz, 290 K source, dB
+     - at most 4.0
+     - 2.33
+     - 2.77
+     - 1.96
+     - 1.97
+   * - NF at 866.5 MHz, allowance, dB
+     - at most 4.0
+     - 2.52
+     - 3.04
+     - 2.15
+     - 2.09
+   * - S21 at 866.5 MHz, dB
+     - at least 8
+     - 12.06
+     - 11.47
+     - 13.12
+     - 11.96
+   * - S21 at 866.5 MHz, allowance, dB
+     - at least 8
+     - 10.89
+     - 9.95
+     - 11.64
+     - 11.16
+   * - S11, worst from 863 to 870 MHz, dB
+     - at most -10
+     - -17.60
+     - -23.00
+     - -26.75
+     - -14.01
+   * - S11, worst from 863 to 870 MHz, allowance, dB
+     - at most -10
+     - -16.11
+     - -14.73
+     - -13.81
+     - -18.72
+   * - stability factor mu, least from 0.1 to 10 GHz, both views
+     - above 1
+     - 1.0004
+     - 1.0004
+     - 1.0004
+     - 1.0004
+   * - trimmed code
+     -
+     - 17
+     - 18
+     - 18
+     - 17
+   * - core current after trim, uA
+     - 552 to 648
+     - 600.6
+     - 603.0
+     - 597.2
+     - 610.1
+
+The band meets the same design margins as the 915 MHz band: S11 at most -14 dB at tt and S21 at least
+9.5 dB at ss_hot, in both views. Its core current reads about 0.12% above the 915 MHz band's, because the
+Q-10 inductor model gives the 868 MHz board's Ls 0.079 ohm less DC resistance. At 915 MHz, S21 with the
+allowance at ss_hot is 9.19 dB, 0.31 dB under the same margin (design notes, S21 with the allowance at
+ss_hot).
 
 Noise parameters
 ----------------
@@ -337,9 +440,11 @@ noise match at the core's one current.
 Core model
 ----------
 
-model/emmol_core.va models M1, M2 and the Cex bank for system simulation. Its equations and fit are given
-in the Core model document (doc/model.rst). The model bench fits it at each corner at the trimmed bias and
-compares it with the transistors in the same run.
+model/emmol_core.va models M1, M2 and the Cex bank for system simulation, with the core's whole admittance
+between gate, source, drain and ground. Its equations and fit are given in the Core model document
+(doc/model.rst). The model bench fits it at each corner at the trimmed bias and compares it with the
+transistors in the same run (``signoff run signoff/emmol.toml``, drawn cells extracted). The table gives the
+main fitted elements. The bench prints all of them.
 
 .. list-table::
    :header-rows: 1
@@ -350,82 +455,118 @@ compares it with the transistors in the same run.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - ct, pF
-     - 1.341
-     - 1.384
-     - 1.417
-     - 1.303
+   * - ct, gate to source, fF
+     - 1052.8
+     - 1104.0
+     - 1129.9
+     - 1009.7
    * - rg, ohm
-     - 7.60
-     - 7.97
-     - 6.73
-     - 7.40
+     - 10.32
+     - 10.79
+     - 8.99
+     - 10.15
+   * - cgb, gate to ground, fF
+     - 155.1
+     - 151.9
+     - 147.9
+     - 154.0
+   * - csb, source to ground, fF
+     - 214.4
+     - 238.3
+     - 227.8
+     - 199.1
    * - gm1, mS
-     - 13.15
-     - 12.14
-     - 15.11
-     - 14.69
+     - 13.37
+     - 12.41
+     - 15.34
+     - 14.89
    * - gm3, A/V^3
      - 0.511
      - 0.422
      - 0.487
      - 0.585
+   * - tau, lag of gm, ps
+     - 9.02
+     - 9.09
+     - 8.03
+     - 8.32
+   * - tcas, lag of the cascode, ps
+     - 38.8
+     - 43.6
+     - 36.7
+     - 35.2
+   * - cdg, drain to gate, fF
+     - 12.58
+     - 13.18
+     - 10.14
+     - 11.82
+   * - cdb, drain to ground, fF
+     - 196.6
+     - 200.7
+     - 193.9
+     - 194.1
+   * - gds, uS
+     - 36.6
+     - 42.6
+     - 32.7
+     - 31.0
    * - en, nV/sqrt(Hz)
-     - 0.909
-     - 1.031
-     - 0.797
-     - 0.796
-   * - cout, fF
-     - 214.7
-     - 219.5
-     - 208.8
-     - 211.1
-   * - gout, uS
-     - 32.9
-     - 45.1
-     - 16.5
-     - 22.7
+     - 0.894
+     - 1.009
+     - 0.785
+     - 0.786
    * - model S21 at 915 MHz, dB
-     - 11.20
-     - 10.87
-     - 12.37
-     - 10.80
+     - 11.67
+     - 10.73
+     - 12.39
+     - 11.83
    * - transistors' S21 at 915 MHz, dB
      - 11.66
      - 10.73
      - 12.39
      - 11.83
+   * - model S11 at 915 MHz, dB
+     - -18.29
+     - -22.88
+     - -26.77
+     - -14.73
+   * - transistors' S11 at 915 MHz, dB
+     - -18.39
+     - -22.93
+     - -26.80
+     - -14.82
    * - model S11, worst from 902 to 928 MHz, dB
-     - -12.51
-     - -14.20
-     - -15.02
-     - -11.28
+     - -15.67
+     - -19.43
+     - -21.80
+     - -12.86
    * - model NF at 915 MHz, dB
-     - 2.39
-     - 2.91
-     - 2.07
-     - 1.98
+     - 2.32
+     - 2.82
+     - 2.00
+     - 1.91
    * - model IIP3, dBm
-     - -11.16
-     - -11.46
-     - -10.38
-     - -10.44
+     - -11.38
+     - -10.71
+     - -9.88
+     - -11.59
    * - IM3 slope over 6 dB of input, dB
-     - 17.87
-     - 17.90
+     - 17.88
+     - 17.89
      - 17.90
      - 17.87
 
-The model's S21 lies within 0.5 dB of the transistors' at tt (0.47 dB), ss_hot and ss_cold, and reads
-1.02 dB low at ff_cold, where the row does not apply. Its NF reads 0.01 to 0.09 dB above the transistors',
-because its one noise source lacks M1's induced gate noise and its correlation. Its S11 differs from the
-transistors' by up to 6.9 dB, because the model has no reverse transmission and keeps gm1 real, so take the
-input match from the transistor figures above. With Ls at 2.6 nH the missing feedback weighs more than it
-did at 1.3 nH, where the model agreed to 0.13 dB at tt. IIP3 comes from a two-tone run of the model at -42
-and -36 dBm for each tone, which the bench accepts only when IM3 rises by 18 +- 1 dB between them. The same
-two-tone on the whole extracted circuit at tt (``make two-tone``, outside CI) gave an IIP3 of -11.46 dBm
-with IM3 rising 17.78 dB on the earlier input match (Lg 20 nH, Ls 1.3 nH), 0.8 dB above the model's
-figure then. It has not been rerun for the present match.
+The model's S21 lies within 0.006 dB of the transistors' and its S11 at 915 MHz within 0.004 of theirs as a
+complex reflection coefficient, at every corner (project rows, limits 0.25 dB and 0.05). Its NF lies within
+0.06 dB of the transistors' (rf bench), although its one noise source lacks M1's induced gate noise and its
+correlation. IIP3 comes from a two-tone run of the model at -42 and -36 dBm for each tone, which the bench
+accepts only when IM3 rises by 18 +- 1 dB between them. The same two-tone on the whole extracted circuit at
+tt (``make two-tone``, outside CI, code 17) gives an IIP3 of -10.72 dBm with IM3 rising 17.72 dB, 0.66 dB
+above the model's -11.38 dBm.
+
+The model's cubic term is expansive at M1's operating point (gm3 above zero at every corner), so its gain
+rises with the input and it has no compression point. Take large-input behaviour from the transistors
+(Large input).
 
 Calibration logic
 -----------------

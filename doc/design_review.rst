@@ -9,7 +9,9 @@ the case, and says where none has been run yet.
 Findings 13 to 17 come from a second reading, of the plan as revised for the drawn core, the bias loop and
 the planted faults, worked by hand in the same way. Findings 18 to 23 come from a third reading, of the
 signed-off design: 18 and 19 from runs that change one thing each, the rest worked by hand from the
-netlists and the kit's files.
+netlists and the kit's files. Findings 24 to 28 come from a fourth reading, of the plan as revised for the
+868 MHz band, the model's admittances and large input, worked by hand from the netlists, the model and its
+fit, and the rf and model benches; 28 comes from that reading's runs in a fresh clone.
 
 .. list-table::
    :header-rows: 1
@@ -27,26 +29,39 @@ netlists and the kit's files.
      - high
      - K = 1. M1 and MR are each 32 repeated instances of one unit finger, drawn as separate PCells.
        R_b = 6 R_a keeps the sense current near 700 uA. Long-L comparator pair and reference mirror.
-     - replica_mismatch row in CI, now on the array bench (the input array alone, 100 fixed-seed samples at tt): sigma of I(M1)/I(MR) - 1 is 1.46% on the extracted array and 1.61% on its schematic. The locked 20-sample core_current_mismatch row (trim bench, tt): 584.4 to 619.3 uA with the drawn cells extracted, 576.8 to 618.9 uA on the schematic.
+     - replica_mismatch row in CI on the array bench (the input array alone, 100 fixed-seed samples at tt,
+       extracted array): sigma of I(M1)/I(MR) - 1 is 1.61%. The locked 20-sample core_current_mismatch row
+       (trim bench, tt, drawn cells extracted): 584.2 to 628.4 uA. On the schematic it read 577.8 to 622.4 uA
+       before the DAC's hold was changed (design notes, Mismatch on the drawn cells).
    * - 2
      - rfout had a DC path to vdd_rf through Ld and the series match inductor: about 14 mA into a 50 ohm
        load, and about 17 mW at tt, while the S-parameter rows still looked right.
      - high
      - A series cap_cmim DC block at rfout, absorbed into the match.
-     - rf bench at every corner prints the settled vdd_rf current and V(rfout): 606.88 uA and 0.0 mV at tt (schematic, where M1's summed drain current read the same 606.88 uA). trim.core_ua at every corner is 591.6 to 603.7 uA (drawn cells extracted).
+     - rf bench at every corner prints the settled vdd_rf current and V(rfout) (signoff run
+       signoff/emmol.toml, drawn cells extracted): 599.84 uA and 0.0 mV at tt, V(rfout) 0.0 mV at every
+       corner. trim.core_ua at every corner is 596.4 to 609.3 uA.
    * - 3
      - Ct near 1 pF is no PCSNIM point at Cgs = 0.2 pF: Re(Zopt) is about 15 ohm, and moving Ct to
        0.52 pF needs 58 nH of Lg + Ls whose loss alone costs F - 1 = 0.67.
      - medium
      - Ct is set from Re(Zopt) = 50 ohm less Lg's loss at the chosen Cgs.
-     - noisefit bench at tt (drawn cells extracted): Zopt = 70.4 + j11.3 ohm, NFmin 2.68 dB, NF at 50 ohm 0.10 dB above it, so the stretch row is met (schematic before the retune: 80.5 + j7.9 ohm, 0.15 dB). Re(Zopt) stays outside 50 +- 10 ohm, because pulling it there costs about 1.5 dB of S21 (design notes, Noise match). rf.nf_db at ss_hot is 3.35 dB extracted (3.16 dB on the schematic).
+     - noisefit bench at tt (signoff run signoff/emmol.toml, drawn cells extracted): Zopt = 88.2 + j21.2 ohm,
+       NFmin 2.09 dB, Rn 22.1 ohm, NF at 50 ohm 0.27 dB above NFmin, so the stretch row is met. Re(Zopt)
+       stays outside 50 +- 10 ohm, because pulling it there costs about 1.5 dB of S21 (design notes, Noise
+       match). rf.nf_db at ss_hot is 2.83 dB (3.13 dB in the allowance view).
    * - 4
      - The replica missed M1's source drop (1.1 mV across Ls's series resistance, 1.8% of current) and
        the 0.3 V drain-voltage difference behind a cascode gain of 10 (3 to 6% at ss_cold).
      - medium
      - A source resistor in MR matched to Ls's DC resistance. M2 and MRC long enough for a cascode gain of
        30 or more. The systematic residue is budgeted at 0.5%.
-     - replica_systematic row at every corner (replica bench, drawn cells extracted): -0.10, +0.25, -0.14 and -0.37% at tt, ss_hot, ss_cold and ff_cold, drains within 3.3 mV. The first design (rsil source resistor, schematic) gave -0.55% at ff_cold; its temperature coefficient was the cause, and the resistor is now rppd (design notes, Replica source resistor). At the ss, 85 C, bcs crossing the row reads -0.508% and is listed in signoff/pending. The rf bench prints replica_error_pct and drain_difference_mv at the trimmed code.
+     - replica_systematic row at every corner (replica bench) (signoff run signoff/emmol.toml, drawn cells
+       extracted): +0.03, +0.42, +0.12 and -0.29% at tt, ss_hot, ss_cold and ff_cold, drains within 3.5 mV.
+       The first design (rsil source resistor, schematic) gave -0.55% at ff_cold; its temperature coefficient
+       was the cause, and the resistor is now rppd (design notes, Replica source resistor). At the ss, 85 C,
+       bcs crossing the row read -0.47% with the drawn cells (outside CI, Crossings below). The rf bench
+       prints replica_error_pct and drain_difference_mv at the trimmed code.
    * - 5
      - A plain search ends 0 to 1 step below the target, and M1's gate settles through Rfeed into Ct and
        Cblk with an unbudgeted pole.
@@ -58,7 +73,11 @@ netlists and the kit's files.
        code reached a rail in about 2% of 20-sample runs before corner drift.
      - medium
      - DAC range at least +-35% in steps of at most 2.3%, with MB's VDS following M1's.
-     - trim bench at every corner prints the trimmed code: 16 or 17 (drawn cells extracted). make trim-codes (trim bench, 100 fixed-seed samples at tt, schematic with the rppd replica resistor, outside CI) gives codes 11 to 22, none at 0 or 31, and core currents from 571.0 to 641.8 uA. The DAC spans 0.65 to 1.36 of 600 uA in steps of 2.27 to 2.34%.
+     - trim bench at every corner prints the trimmed code (signoff run signoff/emmol.toml, drawn cells
+       extracted): 17, 18, 18 and 17 at tt, ss_hot, ss_cold and ff_cold. make trim-codes (trim bench, 100
+       fixed-seed samples at tt, schematic with the rppd replica resistor, outside CI, not rerun since the
+       input match moved to Ls 2.6 nH) gave codes 11 to 22, none at 0 or 31, and core currents from 571.0 to
+       641.8 uA. The DAC spans 0.65 to 1.36 of 600 uA in steps of 2.27 to 2.34%.
    * - 7
      - One transient carrying both the trim and the tone needs about 420,000 steps at ngspice's 25 ps
        limit, so 24 runs would take about 32 minutes on 8 cores.
@@ -71,7 +90,10 @@ netlists and the kit's files.
        S21 and leaving 0.3 to 0.6 dB for extraction.
      - medium
      - S21 designed for 12.5 dB at tt and 9.5 dB at ss_hot, the output match sized with cap at wcs.
-     - rf.s21_db at ss_hot is 9.29 dB with the drawn cells extracted (10.26 dB on the schematic before the retune), above the 8.5 dB that the plan keeps for extraction.
+     - rf.s21_db at ss_hot is 10.73 dB (signoff run signoff/emmol.toml, drawn cells extracted), and 9.19 dB
+       in the allowance view, above the 8 dB limit but 0.31 dB under the plan's 9.5 dB design margin. Board
+       values alone recover at most 9.39 dB there (design notes, S21 with the allowance at ss_hot). The 868
+       MHz band reads 11.47 and 9.95 dB at ss_hot (rf_868 bench).
    * - 9
      - About 4 fC of comparator kickback into unequal input nodes leaves about 10 mV between them at a
        0.5 ns decision, 3% of a 0.3 V drop.
@@ -105,11 +127,11 @@ netlists and the kit's files.
      - high
      - Circuit faults patch blocks that stay schematic. The reference sink in the DAC built from 40 of its
        50 units must fail core_current. Lg at 12.2 nH in lna.sp comes with the model.
-     - dac_sink_40 fault, now a sizing slip in the DAC's schematic and layout script together (finding 23):
-       trim.core_ua 471.5 to 490.4 uA over tt, ss_hot, ss_cold and ff_cold with the drawn DAC, caught by
-       the faults check in CI (474.7 to 482.1 uA when the DAC was schematic). lg_12n (Lg at 12.2 nH in lna.sp), run against a copy at every corner before it was committed:
-       rf.s11_db -3.76, -4.18, -4.39 and -3.35 dB (schematic), caught by the faults check in CI on the
-       extracted cells. See the section on the core model for its effect on the model.
+     - dac_sink_40 fault, a sizing slip in the DAC's schematic and layout script together (finding 23),
+       caught by the faults check in CI at every corner. lg_12n (Lg at 12.2 nH, now the default of the board
+       subcircuit lna_board) is caught by the faults check in CI on the extracted cells; on a patched copy at
+       tt S11 reads -3.99 dB (finding 24). Before the board subcircuit, run against a copy at every corner
+       (schematic): rf.s11_db -3.76, -4.18, -4.39 and -3.35 dB.
    * - 14
      - Capacitance-only extraction shorts every wire, so it cannot see a difference between M1's and MR's
        source wiring, about 1% of current per ohm.
@@ -133,14 +155,16 @@ netlists and the kit's files.
      - An overshoot row for one DAC step would measure switch charge, not loop damping.
      - medium
      - The bias loop's phase margin, broken at MB's drain with Tian's probe, sense path on and off.
-     - bias_loop_stability row at every corner (bias bench, drawn cells extracted): 91.0, 93.9, 85.1 and
-       89.4 degrees at tt, ss_hot, ss_cold and ff_cold, unity gain between 13.7 and 22.9 MHz.
+     - bias_loop_stability row at every corner (bias bench) (signoff run signoff/emmol.toml, drawn cells
+       extracted): 90.0, 92.7, 82.1 and 88.6 degrees at tt, ss_hot, ss_cold and ff_cold, unity gain between
+       10.6 and 16.3 MHz.
    * - 17
      - A Cex switch tied off cannot fail any row.
      - medium
      - The fault that must move a figure of the model is Lg at 12.2 nH in lna.sp.
-     - lg_12n fails s11 at every corner, and the model bench at tt (drawn cells extracted) reads the
-       model's S21 at 10.22 dB with it against 11.49 dB without, with the transistors at 10.44 and 11.36 dB.
+     - lg_12n fails s11 at every corner in CI. On a patched copy at tt (rf and model benches, drawn cells
+       extracted) the model's S21 reads 10.30 dB against 11.67 dB without it, with the transistors at 10.30
+       and 11.66 dB, because the model's deck instantiates the top's board (finding 24).
    * - 18
      - The input match held only with the kit's pre-layout gate allowance. With the drawn cells' MOS at
        pre_layout=0, as Magic writes them, S11 at tt was -8.81 dB against -12.32 dB, because M1's input
@@ -150,18 +174,21 @@ netlists and the kit's files.
        drawn cells' MOS at pre_layout=1 (emmol/views.py). Ls went from 1.3 to 2.6 nH, which lifts Re(Zin)
        from about 32 to 44 ohm, and Lg from 20 to 22 nH, which centres the input between the views. The
        replica's source resistor follows Ls.
-     - Rows nf, s21, s11 and nf_allowance, s21_allowance, s11_allowance in CI (rf bench, every corner).
-       Post-layout: S11 -16.23 / -20.18 / -22.80 / -13.30 dB at tt, ss_hot, ss_cold, ff_cold. Allowance:
-       -15.18 / -14.09 / -13.31 / -17.08 dB, S21 9.21 dB and NF 3.13 dB at ss_hot. On Magic's per-finger
-       netlist at tt: NF 2.69 dB, S21 9.91 dB, S11 -13.08 dB (design notes).
+     - Rows nf, s21, s11 and nf_allowance, s21_allowance, s11_allowance in CI (rf bench, every corner)
+       (signoff run signoff/emmol.toml, drawn cells extracted). Post-layout: S11 -15.77 / -19.54 / -21.94 /
+       -12.95 dB at tt, ss_hot, ss_cold, ff_cold. Allowance: -15.73 / -14.58 / -13.75 / -17.70 dB, S21 9.19
+       dB and NF 3.13 dB at ss_hot. On Magic's per-finger netlist at tt, before the DAC and the comparator
+       were drawn: NF 2.69 dB, S21 9.91 dB, S11 -13.08 dB (design notes).
    * - 19
      - The search's first decision was not settled. The reference sink's turn-on charge kicks iref when
        sense_en rises and decays with about 0.3 us, and 0.45 step of it was left at the first decision at
        tt.
      - medium
      - The logic waits three cycles after sense_en before the first trial, and done moves to 11.5 us.
-     - search_settling row in CI (residue bench, every corner): 0.019, 0.010, 0.019 and 0.046 step at tt,
-       ss_hot, ss_cold and ff_cold, against 0.445 step at tt with one settle cycle.
+     - search_settling row in CI (residue bench, every corner) (signoff run signoff/emmol.toml, drawn cells
+       extracted): 0.022, 0.019, 0.013 and 0.046 step at tt, ss_hot, ss_cold and ff_cold, against 0.445 step
+       at tt with one settle cycle. At the ff, 85 C, 1.14 V, bcs crossing (outside CI) 0.070 step after the
+       DAC's hold was changed (design notes, Search residue at the fast, hot, low-supply crossing).
    * - 20
      - A boost mode at 750 uA would take the replica cascode out of saturation at the hot corners.
      - high
@@ -186,6 +213,55 @@ netlists and the kit's files.
      - medium
      - When the DAC is drawn, the patch changes lna_dac.sp and the layout script together.
      - dac_sink_40 drops ten sink units from lna_dac.sp and makes ten sink slots of layout/dac.py dummies, and its build entry redraws the DAC and rebuilds its netlist. On a patched copy the DAC's LVS matches uniquely and trim.core_ua reads 483.2 uA at tt. The faults check in CI catches it at every corner (471.5 to 490.4 uA).
+   * - 24
+     - The model bench copied the top's network lines (Lg, Ls, Ld, the match inductor, the input DC block)
+       word for word into its deck, so a band parameter on Lg would have left it undefined there and made
+       the locked model row a check that cannot run, and typing the values into the bench would have kept
+       lg_12n from the model.
+     - high
+     - Lg, Ls, Ld, the match inductor and the frequency of their Q of 10 are one subcircuit, lna_board, with
+       the 915 MHz defaults. The top lna and the 868 MHz top lna_868 each instantiate it, and the model's
+       deck takes the top's own instance line. lg_12n patches lna_board's default.
+     - tests/test_board.py holds the model deck's board equal to the top's, and applies lg_12n to a copy to
+       show that it reaches both. lg_12n in CI fails s11 at every corner. On a patched copy at tt (rf and
+       model benches, drawn cells extracted) S11 reads -3.99 dB, the transistors' S21 10.30 dB and the
+       model's 10.30 dB, against 11.66 and 11.67 dB unpatched.
+   * - 25
+     - The model has no compression point: its fitted gm3 is expansive (+0.42 to +0.59 A/V^3), and at
+       -20 dBm M1 cuts off for part of each cycle.
+     - medium
+     - Gain against input from -35 to -10 dBm on the transistors at tt, ss_hot and ff_cold, by fixed-step
+       transients outside CI.
+     - {compression}
+   * - 26
+     - With both bands in one rf run, an 868 MHz failure would void the 915 MHz rows of the same corner, and
+       866.5 and 863 MHz were not points of the sweeps.
+     - medium
+     - The 868 MHz band has its own command bench, rf_868, with its own trim and sweeps in 0.5 MHz steps.
+     - rf_868 rows at every corner in both views (signoff run signoff/emmol.toml, drawn cells extracted): NF at most 2.77 dB (3.04 in the allowance view), S21 at least
+       11.47 dB (9.95), S11 at most -14.01 dB (-13.81), mu 1.0004, every corner with its own trim. rf is
+       unchanged (S21 11.66 dB at tt). tests/test_bench_sweeps.py finds 863, 866.5 and 870 MHz in the
+       band's sweeps.
+   * - 27
+     - The block run gave three of the nine admittances (Y11, Y21, Y22), and the fit took Ct from the whole
+       of 1/Y11, which would count a gate capacitance to ground twice.
+     - low
+     - A source-driven run and every terminal's current in each, and Ct from the gate-to-source branch alone.
+       The gate's capacitance to ground comes from the gate's row sum less its coupling into the cascode
+       node, because the column sum that the reading proposed is dominated by the channel current lost at
+       the cascode node (-317 fF at tt).
+     - tests/test_model_fit.py fits a known-answer core with known gate-bulk, source-bulk and drain-gate
+       capacitances and lags, also with those values swapped, and refuses a missing terminal current and 12
+       garbled matrices. Project rows at every corner (signoff run signoff/emmol.toml, drawn cells extracted): the model's S21 within 0.006 dB of the
+       transistors' (limit 0.25 dB) and its S11 at 915 MHz within 0.004 (limit 0.05).
+   * - 28
+     - On a machine whose python3 is the system's (3.13), make test stopped at its first step, because pip
+       refuses to install into it (externally-managed-environment).
+     - medium
+     - make installs NumPy, pytest, KLayout's module and matplotlib into build/venv and puts its bin first on
+       PATH for every Python command, signoff's command benches included. .ci/run installs python3 and its
+       venv module from Debian's packages.
+     - {venv}
 
 Crossings
 ---------
@@ -298,15 +374,22 @@ comparator.trip_error_pct     -0.07            -0.12            -0.08           
 residue.residue_steps         (CI corner)      0.100            0.016            0.053
 ============================  ===============  ===============  ===============  ===============
 
-Every row holds except search_settling at ff_hot_low, 0.1004 step against 0.1, which stays listed in
+Every row holds except search_settling at ff_hot_low, 0.1004 step against 0.1, which was listed in
 signoff/pending. S11 at ss_hot_bcs, -11.90 dB, has the least margin of the RF rows at the crossings.
+
+The DAC's hold capacitor was then doubled to 4 pF against its step unit's gate current, with wider track
+switches (design notes, Search residue at the fast, hot, low-supply crossing). The residue bench at the
+crossings (outside CI, drawn cells extracted) now reads 0.070 step at ff_hot_low, 0.014 at ss_hot_bcs and
+0.038 at ff_cold_wcs, so every row of this table holds. The other benches were not rerun at the crossings
+after that change, which moves only the held reference.
 
 
 Core model against the transistors
 ----------------------------------
 
-The model bench fits the core model at each corner and compares it with the transistors in the same run.
-At tt (``signoff run signoff/emmol.toml``, drawn cells extracted) it gives:
+The model bench fits the core model at each corner to the core's whole admittance matrix and compares it
+with the transistors in the same run. At tt (``signoff run signoff/emmol.toml``, drawn cells extracted) it
+gives:
 
 .. list-table::
    :header-rows: 1
@@ -317,30 +400,33 @@ At tt (``signoff run signoff/emmol.toml``, drawn cells extracted) it gives:
      - Transistors
      - Run
    * - S21 at 915 MHz
-     - 11.49 dB
-     - 11.36 dB
+     - 11.67 dB
+     - 11.66 dB
      - model bench, the transistors' S21 from the same run
+   * - S11 at 915 MHz
+     - -18.29 dB
+     - -18.39 dB
+     - model bench, 0.0035 apart as complex reflection coefficients
    * - S11, worst from 902 to 928 MHz
-     - -11.63 dB
-     - -12.32 dB
-     - model bench and rf bench
+     - -15.67 dB
+     - -15.77 dB
+     - model bench
    * - NF at 915 MHz
-     - 2.59 dB
-     - 2.48 dB
+     - 2.32 dB
+     - 2.36 dB
      - model bench and rf bench
    * - IIP3, tones at 910 and 920 MHz
-     - -12.27 dBm (IM3 slope 17.93 dB)
-     - -11.46 dBm (IM3 slope 17.78 dB)
+     - -11.38 dBm (IM3 slope 17.88 dB)
+     - -10.72 dBm (IM3 slope 17.72 dB)
      - model bench; make two-tone for the transistors
 
-With Lg at 12.2 nH (the lg_12n fault, model bench at tt on a patched copy) the model's S21 falls to
-10.22 dB and the transistors' to 10.44 dB, and the model's S11 rises to -3.91 dB. On Magic's netlist of
-every finger (the run kept in the design notes) the model bench at tt gave 11.14 dB against the
-transistors' 10.86 dB, a difference of 0.28 dB, and an IIP3 of -12.03 dBm, and make two-tone gave the
-transistors an IIP3 of -11.25 dBm with IM3 rising 17.82 dB.
+At the other corners the model's S21 lies within 0.006 dB and its S11 at 915 MHz within 0.004 of the
+transistors' (the project rows). With Lg at 12.2 nH (the lg_12n fault, model bench at tt on a patched copy)
+the model's S21 falls to 10.30 dB with the transistors' at 10.30 dB, and the model's worst S11 rises to
+-3.98 dB.
 
-The transistors' two-tone (make two-tone, outside CI) is the model bench's run on the whole circuit at its
-trimmed code, started from the settled bias, with the same tones, levels, step and window. It took 18
-minutes on one core. Its IM3 rises 17.78 dB for 6 dB of input, inside the 18 +- 1 dB that the bench
-requires, and the model's IIP3 lies 0.8 dB below the transistors'. The model has no square term, which
-also makes IM3 through Ls, but no run here separates that share from the rest of the difference.
+The transistors' two-tone (make two-tone, outside CI, drawn cells extracted, code 17) is the model bench's
+run on the whole circuit at its trimmed code, started from the settled bias, with the same tones, levels,
+step and window. Its IM3 rises 17.72 dB for 6 dB of input, inside the 18 +- 1 dB that the bench requires,
+and the model's IIP3 lies 0.66 dB below the transistors'. The model has no square term, which also makes
+IM3 through Ls, but no run here separates that share from the rest of the difference.

@@ -37,8 +37,10 @@ so signoff judges each row on extracted netlists. The bias mirror, the resistor 
 output match and the input DC block run from Magic's extraction, and the input array, the core, the replica
 and the DAC from their schematic unit devices with the capacitance of their extraction
 (scripts/wired_netlist.py). Every MOS is at the kit's post-layout setting (pre_layout=0), as Magic writes it.
-Lg, Ls, Ld and the match inductor are lumped models with a Q of 10 at 915 MHz (spice/ind_q10.sp), given to
-signoff as a model, as the kit's own devices are. signoff's table now marks each row met on the configured
+Lg, Ls, Ld and the match inductor are the board network, one subcircuit (spice/lna_board.sp) of lumped
+inductors with a Q of 10 at the band's centre (spice/ind_q10.sp), given to signoff as models, as the kit's own
+devices are. Its defaults are the 915 MHz board. The top lna_868 runs the same die on the 863 to 870 MHz
+board with its own Cex code, and the rf_868 bench gives its rows (datasheet, Bands). signoff's table now marks each row met on the configured
 netlists, where it marked the rows met on the schematic while the DAC, the comparator and the output match
 were schematics.
 
@@ -56,27 +58,34 @@ holds in both. Rows marked "allowance" are the second view.
 | S11, worst from 902 to 928 MHz (dB) | at most -10 | -15.77 | -19.54 | -21.94 | -12.95 | rf |
 | S11, worst from 902 to 928 MHz, allowance (dB) | at most -10 | -15.73 | -14.58 | -13.75 | -17.70 | rf |
 | stability factor mu, least from 0.1 to 10 GHz | above 1 | 1.0004 | 1.0004 | 1.0004 | 1.0004 | rf |
-| core current after trim (uA) | 552 to 648 | 599.8 | 602.3 | 596.5 | 609.3 | trim |
+| core current after trim (uA) | 552 to 648 | 599.8 | 602.3 | 596.4 | 609.3 | trim |
 | done after enable (us) | at most 20 | 11.50 | 11.50 | 11.50 | 11.50 | trim |
-| sense current after done (uA) | below 1 | 0.052 | 0.005 | -0.003 | 0.228 | trim |
+| sense current after done (uA) | below 1 | 0.061 | 0.008 | -0.004 | 0.237 | trim |
 | total supply power after done (mW) | at most 1.6 | 0.786 | | | | trim |
 | gain of a 915 MHz tone after done (dB) | at least 8 | 11.62 | 10.58 | 12.22 | 11.89 | whole |
-| core current after a 20 us supply ramp (uA) | 552 to 648 | 599.8 | 602.3 | 596.5 | 609.3 | startup |
+| core current after a 20 us supply ramp (uA) | 552 to 648 | 599.8 | 602.3 | 596.4 | 609.3 | startup |
 | bias loop phase margin, sense path on and off (deg) | at least 45 | 90.0 | 92.7 | 82.1 | 88.6 | bias |
-| largest search residue (DAC steps) | at most 0.1 | 0.030 | 0.018 | 0.017 | 0.063 | residue |
-| M1 against the replica, sense path on (%) | within 0.5 | +0.03 | +0.42 | +0.12 | -0.28 | replica |
-| model S21 less the transistors' S21 (dB) | at most 0.5 at tt | 0.47 | 0.14 | 0.01 | 1.02 | model |
-| model IIP3 (dBm, stretch) | at least -15 | -11.16 | -11.46 | -10.38 | -10.44 | model |
+| largest search residue (DAC steps) | at most 0.1 | 0.022 | 0.019 | 0.013 | 0.046 | residue |
+| M1 against the replica, sense path on (%) | within 0.5 | +0.03 | +0.42 | +0.12 | -0.29 | replica |
+| model S21 less the transistors' S21 (dB) | at most 0.5 at tt, 0.25 at every corner | 0.004 | 0.005 | 0.005 | 0.002 | model |
+| model S11 at 915 MHz less the transistors', magnitude | at most 0.05 | 0.0035 | 0.0032 | 0.0030 | 0.0037 | model |
+| model IIP3 (dBm, stretch) | at least -15 | -11.38 | -10.71 | -9.88 | -11.59 | model |
 | comparator trip point against the balance (%) | within 0.7 at tt and ss_cold | -0.09 | | -0.07 | | comparator |
+| NF at 866.5 MHz, 868 MHz board (dB) | at most 4.0 | 2.33 | 2.77 | 1.96 | 1.97 | rf_868 |
+| NF at 866.5 MHz, 868 MHz board, allowance (dB) | at most 4.0 | 2.52 | 3.04 | 2.15 | 2.09 | rf_868 |
+| S21 at 866.5 MHz, 868 MHz board (dB) | at least 8 | 12.06 | 11.47 | 13.12 | 11.96 | rf_868 |
+| S21 at 866.5 MHz, 868 MHz board, allowance (dB) | at least 8 | 10.89 | 9.95 | 11.64 | 11.16 | rf_868 |
+| S11, worst from 863 to 870 MHz (dB) | at most -10 | -17.60 | -23.00 | -26.75 | -14.01 | rf_868 |
+| S11, worst from 863 to 870 MHz, allowance (dB) | at most -10 | -16.11 | -14.73 | -13.81 | -18.72 | rf_868 |
+| stability factor mu, 868 MHz board, both views | above 1 | 1.0004 | 1.0004 | 1.0004 | 1.0004 | rf_868 |
 | NF less the fitted NFmin (dB, stretch) | at most 0.3 | 0.27 | | | | noisefit |
 
-The 20-sample mismatch run of the trim bench at tt gives core currents from 584.8 to 634.3 uA. Over 100
+The 20-sample mismatch run of the trim bench at tt gives core currents from 584.2 to 628.4 uA. Over 100
 samples of the array bench at tt, M1 against the replica spreads by a sigma of 1.61%. The noise-parameter
 fit at tt gives an NFmin of 2.09 dB at Zopt = 88.2 + j21.2 ohm and Rn = 22.1 ohm. The logic bench reports
 no failed check and no unknown output, and the routed logic has 48.9 ns of setup slack and 0.10 ns of hold
-slack at the slow and fast corners with a 5% derate, with no route violation. The model's S21 agrees with
-the transistors' to 0.47 dB at tt, close to the 0.5 dB limit, and the model reads 1.02 dB low at ff_cold
-(printed only), because it has no drain-to-gate feedback and keeps gm1 real. Rows that are not met are listed in
+slack at the slow and fast corners with a 5% derate, with no route violation. The core model takes the
+core's whole admittance matrix at 915 MHz, and its S21 and S11 agree with the transistors' at every corner. Rows that are not met are listed in
 signoff/pending, with their reasons.
 
 ![The drawn cells](doc/layout.png)
@@ -102,8 +111,8 @@ mirror images. Each script prints these centroids and fails beyond a tenth of a 
 | comparator | spice/lna_comparator.sp | yes |
 | output match capacitors | spice/lna_output_match.sp | yes |
 | input DC block | spice/lna_dc_block.sp | yes |
-| Lg, Ls, Ld and the match inductor | spice/ind_q10.sp, instanced in spice/lna.sp | no, lumped with a Q of 10 |
-| top | spice/lna.sp | no, wiring and estimated loads between cells |
+| board network: Lg, Ls, Ld and the match inductor | spice/lna_board.sp (ind_q10 from spice/ind_q10.sp), instanced by each top in spice/lna.sp and by the model bench | no, lumped with a Q of 10 |
+| tops lna (915 MHz board) and lna_868 (868 MHz board) | spice/lna.sp | no, wiring and estimated loads between cells |
 | calibration logic | rtl/sar_cal.sv | placed and routed by the flow |
 
 ## Ports
@@ -115,7 +124,7 @@ mirror images. Each script prints these centroids and fails beyond a tenth of a 
 | iref | in | bench reference current, 10 uA into the pin |
 | clk | in | 1 MHz bench clock, to the logic and the comparator |
 | en | in | enable; low holds the logic in reset with the sense path off |
-| cex0, cex1, cex2 | in | static Cex code, held at 2 (cex1 high) at every corner; spice/cex_code.sp sets it for every bench |
+| cex0, cex1, cex2 | in | static Cex code, held at every corner: 2 (cex1 high) on the 915 MHz board, 1 (cex0 high) on the 868 MHz board; spice/cex_code.sp sets both |
 | done | out | calibration done; the sense path is off while it is high |
 | vdd_rf | supply | core current through Ld |
 | vdd | supply | DAC, bias mirror, input inverters |
@@ -175,6 +184,7 @@ everything that failed is listed in signoff/pending.
 | `make crossings` | outside CI: the comparator, replica, bias, trim and rf benches at the crossing corners |
 | `make trim-codes` | outside CI: the trim bench over 100 mismatch samples at tt, printing the trimmed codes |
 | `make two-tone` | outside CI: the model bench's two-tone run on the whole circuit at tt, printing the transistors' IIP3 |
+| `make compression` | outside CI: one 915 MHz tone from -35 to -10 dBm on the whole circuit after trim at tt, ss_hot and ff_cold, printing the gain and the core current's rise at each level and the input 1 dB compression point |
 | `make clock-rates` | outside CI: the trim bench at tt with a 2 MHz and a 0.5 MHz clock, printing each trimmed code |
 | `signoff sim signoff/emmol.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
@@ -186,7 +196,8 @@ everything that failed is listed in signoff/pending.
 | --- | --- | --- | --- |
 | rf | command | trim search by settled transients with the code pins driven, then S-parameters and noise at the trimmed code with the sense path off, and their sweeps for the plots; the S-parameters and noise again from the same state with the drawn cells' MOS at the kit's pre-layout allowance (emmol/views.py) | nf_db, s21_db, s11_db (worst from 902 to 928 MHz), mu_min (0.1 to 10 GHz), nf_allowance_db, s21_allowance_db, s11_allowance_db |
 | residue | command | the whole circuit with its logic through the search, then each decided code held for 5 us after sense_en rises (emmol/residue.py) | residue_steps (the largest of the five decisions), step_mv, and each decision's code, time and residue |
-| model | command | the same trim search, a block run of the core at the trimmed bias, the fit of model/emmol_core.va, then S-parameters, noise and a two-tone of the model with the lumped network | s21_error_db, s21_db, nf_db, iip3_dbm, im3_slope_db and the fitted parameters |
+| rf_868 | command | the rf bench's steps on the top lna_868 (the 868 MHz board and its Cex code), with its own trim and sweeps in 0.5 MHz steps | the same names as rf: nf_db and s21_db at 866.5 MHz, s11_db (worst from 863 to 870 MHz), mu_min and the allowance view's |
+| model | command | the same trim search, a block run of the core at the trimmed bias (gate, source and drain driven in turn, every terminal's current read), the fit of model/emmol_core.va to the whole admittance matrix, then S-parameters, noise and a two-tone of the model on the top's board | s21_error_db, s11_difference, s21_db, nf_db, iip3_dbm, im3_slope_db and the fitted parameters |
 | trim | deck | the whole circuit with its logic, from enable to past done | done_us, core_ua, sense_ua, sense_trial_ua, power_mw |
 | whole | deck | the same, then 100 cycles of a -40 dBm tone at 915 MHz | gain_db |
 | noisefit | command | NF at ten source impedances at 915 MHz, fitted by emmol/noisefit.py | nfmin_db, nf_gap_db, zopt_re, zopt_im, rn_ohm |
