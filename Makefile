@@ -104,8 +104,8 @@ plots: deps
 clean:
 	rm -rf build
 
-# recorded runs outside CI, at tt
-.PHONY: target-steps tone-steps crossings trim-codes two-tone clock-rates
+# recorded runs outside CI, at tt unless named
+.PHONY: target-steps tone-steps crossings trim-codes two-tone clock-rates compression
 target-steps: rtl deps
 	$(PYTHON) scripts/offline_runs.py target-steps | tee build/target_steps.txt
 
@@ -123,3 +123,7 @@ two-tone: rtl model deps
 
 clock-rates: rtl deps
 	$(PYTHON) scripts/offline_runs.py clock-rates | tee build/clock_rates.txt
+
+# one 915 MHz tone from -35 to -10 dBm at tt, ss_hot and ff_cold, each corner on its own core
+compression: rtl model deps
+	$(PYTHON) scripts/offline_runs.py compression | tee build/compression.txt

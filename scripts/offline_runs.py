@@ -2,11 +2,13 @@
 """Recorded runs outside CI"""
 
 import argparse
+import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -178,14 +180,15 @@ def trim_codes(arguments):
     print(f"core_max_ua = {max(currents):.2f}")
 
 
-TWO_TONE = """include = "signoff/emmol.toml"
-
-[[bench]]
-name = "two_tone"
-command = "python3 benches/model.py --transistors"
-cell = ["ind_q10", "lna_input_array", "lna_core", "lna_output_match", "lna_bias_mirror", "lna_dac", "lna_replica", "lna_rppd_pair", "lna_comparator"]
-minutes = 120
-"""
+def whole_circuit_config(bench, command, minutes):
+    """A configuration that adds one command bench on the rf bench's cells to signoff/emmol.toml."""
+    with open(ROOT / CONFIG, "rb") as file:
+        benches = tomllib.load(file).get("bench", [])
+    cells = [entry.get("cell") for entry in benches if entry.get("name") == "rf"]
+    if len(cells) != 1 or not cells[0]:
+        sys.exit(f"offline: {CONFIG} holds no single rf bench with a cell list")
+    return (f'include = "{CONFIG}"\n\n[[bench]]\nname = "{bench}"\ncommand = "{command}"\n'
+            f"cell = {json.dumps(cells[0])}\nminutes = {minutes}\n")
 
 
 def two_tone(arguments):
@@ -193,7 +196,7 @@ def two_tone(arguments):
     folder = ROOT / "build" / "two_tone"
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / "two_tone.toml"
-    config.write_text(TWO_TONE)
+    config.write_text(whole_circuit_config("two_tone", "python3 benches/model.py --transistors", 120))
     print("offline: signoff sim two_tone at tt, drawn cells extracted", flush=True)
     result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "two_tone", "--corner", "tt",
                              "--samples", "0", "--out", str(folder / "run")], cwd=ROOT, capture_output=True, text=True)
@@ -205,6 +208,84 @@ def two_tone(arguments):
     print(log.read_text(), end="")
     if result.returncode != 0:
         sys.exit("offline: the two-tone run failed")
+
+
+COMPRESSION_CORNERS = ["tt", "ss_hot", "ff_cold"]
+COMPRESSION_MINUTES = 240
+
+
+def compression(arguments):
+    # single-tone gain and core current against input level on the whole circuit, drawn cells extracted
+    sys.path.insert(0, str(ROOT / "benches"))
+    from compression import LEVELS_DBM, REFERENCE_DBM, level_name
+    reference = level_name(REFERENCE_DBM)
+    summary = [
+        ("code", "code", "{:.0f}"),
+        ("idle core current (uA)", "idle_core_ua", "{:.1f}"),
+        (f"small-signal gain at {LEVELS_DBM[0]:g} dBm (dB)", "small_signal_gain_db", "{:.2f}"),
+        ("input P1dB (dBm)", "input_p1db_dbm", "{:.2f}"),
+        (f"gain change at {REFERENCE_DBM:g} dBm (dB)", f"gain_change_{reference}_db", "{:+.2f}"),
+        (f"core current at {REFERENCE_DBM:g} dBm (uA)", f"core_{reference}_ua", "{:.1f}"),
+        (f"supply power at {REFERENCE_DBM:g} dBm (mW)", f"power_{reference}_mw", "{:.3f}"),
+        ("supply power idle (mW)", "idle_power_mw", "{:.3f}"),
+        ("run time (min)", "run_minutes", "{:.1f}"),
+    ]
+
+    folder = ROOT / "build" / "compression"
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / "compression.toml"
+    config.write_text(whole_circuit_config("compression", "python3 benches/compression.py", COMPRESSION_MINUTES))
+    corners = ",".join(COMPRESSION_CORNERS)
+    print(f"offline: signoff sim compression at {corners}, drawn cells extracted", flush=True)
+    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), "compression", "--corner", corners,
+                             "--samples", "0", "-j", str(arguments.jobs), "--out", str(folder / "run")],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, end="")
+    sys.stderr.write(result.stderr)
+
+    # collect each corner's figures, its plain P1dB line and its run time
+    figures = {}
+    notes = {}
+    missing = []
+    for corner in COMPRESSION_CORNERS:
+        log = folder / "run" / "spec" / "compression" / corner / "command.log"
+        if not log.exists():
+            missing.append(str(log))
+        text = log.read_text() if log.exists() else ""
+        figures[corner] = {key: float(value) for key, value in FIGURE.findall(text)}
+        none = re.search(r"^input_p1db: (.*)$", text, re.M)
+        notes[corner] = "none in range" if none else None
+        elapsed = re.search(r"^compression: done in ([0-9.]+) s$", text, re.M)
+        if elapsed:
+            figures[corner]["run_minutes"] = float(elapsed.group(1)) / 60
+
+    print()
+    print("| input (dBm) | " + " | ".join(f"{corner} gain (dB) | {corner} core rise (%)"
+                                          for corner in COMPRESSION_CORNERS) + " |")
+    print("|---" * (1 + 2 * len(COMPRESSION_CORNERS)) + "|")
+    for level in LEVELS_DBM:
+        cells = []
+        for corner in COMPRESSION_CORNERS:
+            gain = figures[corner].get(f"gain_{level_name(level)}_db")
+            rise = figures[corner].get(f"core_rise_{level_name(level)}_pct")
+            cells += ["" if gain is None else f"{gain:.2f}", "" if rise is None else f"{rise:+.1f}"]
+        print(f"| {level:.1f} | " + " | ".join(cells) + " |")
+    print()
+    print("| figure | " + " | ".join(COMPRESSION_CORNERS) + " |")
+    print("|---" * (1 + len(COMPRESSION_CORNERS)) + "|")
+    for label, key, form in summary:
+        cells = []
+        for corner in COMPRESSION_CORNERS:
+            if key == "input_p1db_dbm" and notes[corner]:
+                cells.append(notes[corner])
+            else:
+                value = figures[corner].get(key)
+                cells.append("failed" if value is None else form.format(value))
+        print(f"| {label} | " + " | ".join(cells) + " |")
+    if missing:
+        sys.exit(f"offline: {', '.join(missing)} missing")
+    if result.returncode != 0:
+        sys.exit("offline: the compression run failed")
 
 
 def main():
@@ -221,6 +302,9 @@ def main():
     codes.add_argument("--jobs", type=int, default=4)
     codes.set_defaults(run=trim_codes)
     commands.add_parser("two-tone", help="the model bench's two-tone on the extracted transistors at tt").set_defaults(run=two_tone)
+    compress = commands.add_parser("compression", help="single-tone gain against input at tt, ss_hot and ff_cold")
+    compress.add_argument("--jobs", type=int, default=3)
+    compress.set_defaults(run=compression)
     arguments = parser.parse_args()
     arguments.run(arguments)
 
