@@ -103,8 +103,9 @@ DAC adds half a step, so the held current is centred on the target instead of up
 Dropping en at any time returns every output to its reset value at once (code 16, sense_en and done low).
 Raise en again to repeat the search. The Cex code is static and is not part of the search.
 
-The clock is rated at 1 MHz. Every decision that the logic reads then lies within 0.07 DAC step of the
-value that its code settles to (residue bench, at most 0.1 step at every corner). At tt the search ends at
+The clock is rated at 1 MHz. Every decision that the logic reads then lies within 0.05 DAC step of the
+value that its code settles to at the four corners, and within 0.07 step at the fast, hot, low-supply
+crossing (residue bench, limit 0.1 step). At tt the search ends at
 code 17 with a 2 MHz, 1 MHz or 0.5 MHz clock (make clock-rates), but the settling is rated at 1 MHz only.
 
 .. figure:: trim_sequence.png
@@ -628,6 +629,5 @@ return loss at tt (S11 -13.09 dB) than on the unit devices that CI uses, because
 some capacitance once for each device. Both netlists meet every row. The DAC's reference sink runs 1.9% above ten times its
 diode at ff_cold, because its drain sits 0.21 V above the diode's (dac bench, drawn DAC), which is most of
 the +1.55% that the trim reads there. The core current row holds, and the miss of the plan's 0.5%
-systematic trim budget is listed in signoff/pending, as is the search residue at the fast, hot, low-supply
-crossing. ngspice has no periodic noise analysis, so the noise of
+systematic trim budget is listed in signoff/pending. ngspice has no periodic noise analysis, so the noise of
 the clocked sense path is not simulated; it is off after done.
