@@ -195,7 +195,7 @@ drawn input device's gate capacitance. Model rows come from the Verilog-A core m
      - rf
      - extracted
    * - mu, least from 0.5 to 2 GHz
-     - 
+     -
      - 1.0151
      - 1.0146
      - 1.0145
@@ -568,6 +568,127 @@ above the model's -11.38 dBm.
 The model's cubic term is expansive at M1's operating point (gm3 above zero at every corner), so its gain
 rises with the input and it has no compression point. Take large-input behaviour from the transistors
 (Large input).
+
+Large input
+-----------
+
+IEEE 802.15.4 asks a receiver to work with -20 dBm at its input. ``make compression`` (outside CI) runs the
+whole circuit, drawn cells extracted, after its trim, with one 915 MHz tone from a 50 ohm source into a
+50 ohm load, from -35 to -10 dBm of available power in 2.5 dB steps. Each level is a transient of 400
+periods from the settled state at a fixed maximum step of a two-hundredth of the period, and the bench
+reads the gain and the supply currents over the last 50 periods, refusing a level whose last two windows
+of 50 periods differ by more than 0.005 dB or 0.1% of core current. A corner takes about 100 minutes on one core. The
+ff_cold figures below come from a second ``signoff sim`` of the same configuration, started beside the
+first, which ran tt and ss_hot on two cores.
+
+==============================================  ==========  ==========  ==========
+figure                                          tt          ss_hot      ff_cold
+==============================================  ==========  ==========  ==========
+gain at -35 dBm, dB                             11.69       10.74       11.86
+gain change at -20 dBm, dB                      +0.47       +0.47       +0.59
+core current at -20 dBm, uA (idle)              981 (600)   933 (602)   1061 (609)
+supply power at -20 dBm, mW (idle)              1.243       1.127       1.408
+                                                (0.786)     (0.750)     (0.839)
+input 1 dB compression point, dBm               -11.7       -11.5       none above -10
+==============================================  ==========  ==========  ==========
+
+The gain rises with the input up to -20 dBm, as the model's expansive cubic predicts, and then falls. The
+core current rises with the input, because M1 rectifies the tone: by 2 to 3% at -35 dBm, 19 to 26% at
+-25 dBm and 55 to 74% at -20 dBm (ss_hot to ff_cold). At -20 dBm the gain has moved by +0.47 to +0.59 dB and
+the supply power stays below the specification's 1.6 mW, so the amplifier serves the standard's maximum
+input level. At ff_cold the gain is still within 1 dB of its small-signal value at -10 dBm (11.04 dB). The
+core model has no compression point: its cubic term is expansive at every corner, so take large-input
+figures from this run. A gain step for large inputs is not built; this run shows none is needed to hold
+the gain within 1 dB up to -12.5 dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - input, dBm
+     - tt gain, dB
+     - tt core rise, %
+     - ss_hot gain, dB
+     - ss_hot core rise, %
+     - ff_cold gain, dB
+     - ff_cold core rise, %
+   * - -35.0
+     - 11.69
+     - +2.3
+     - 10.74
+     - +1.9
+     - 11.86
+     - +2.7
+   * - -32.5
+     - 11.71
+     - +4.0
+     - 10.76
+     - +3.4
+     - 11.88
+     - +4.7
+   * - -30.0
+     - 11.75
+     - +7.1
+     - 10.80
+     - +6.0
+     - 11.91
+     - +8.4
+   * - -27.5
+     - 11.81
+     - +12.5
+     - 10.85
+     - +10.6
+     - 11.97
+     - +14.7
+   * - -25.0
+     - 11.91
+     - +21.9
+     - 10.95
+     - +18.6
+     - 12.07
+     - +25.7
+   * - -22.5
+     - 12.08
+     - +38.0
+     - 11.10
+     - +32.3
+     - 12.25
+     - +44.5
+   * - -20.0
+     - 12.16
+     - +63.5
+     - 11.22
+     - +55.0
+     - 12.45
+     - +74.1
+   * - -17.5
+     - 11.86
+     - +98.4
+     - 10.97
+     - +87.9
+     - 12.39
+     - +113.8
+   * - -15.0
+     - 11.37
+     - +146.3
+     - 10.46
+     - +134.4
+     - 12.06
+     - +165.4
+   * - -12.5
+     - 10.86
+     - +213.5
+     - 9.94
+     - +201.1
+     - 11.64
+     - +235.2
+   * - -10.0
+     - 10.30
+     - +303.5
+     - 9.44
+     - +293.8
+     - 11.04
+     - +326.1
 
 Calibration logic
 -----------------

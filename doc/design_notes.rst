@@ -546,3 +546,11 @@ re-centres the drain tank. What sets this corner is the input stage's gm over Ct
 capacitance, against Q-10 inductors and the fixed on-die shunt capacitor. The 915 MHz board is therefore
 kept, and the margin stays 0.31 dB short. The 868 MHz band reaches 9.95 dB there, because of its lower
 frequency.
+
+Large-input run time
+--------------------
+
+Each level of ``make compression`` is a transient of 400 periods at 915 MHz with the whole circuit at a
+fixed maximum step of a two-hundredth of the period, and took 8 to 10 minutes, so a corner of eleven levels
+took about 100 minutes. Run at two corners at a time, the third corner would have started only after the
+first two had finished. The make target now runs the three corners at once (one core each).

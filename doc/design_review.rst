@@ -232,7 +232,12 @@ fit, and the rf and model benches; 28 comes from that reading's runs in a fresh 
      - medium
      - Gain against input from -35 to -10 dBm on the transistors at tt, ss_hot and ff_cold, by fixed-step
        transients outside CI.
-     - {compression}
+     - make compression (whole circuit after trim, drawn cells extracted, outside CI, 400 periods a level at
+       a fixed step of a two-hundredth of the period): the gain at -20 dBm moves +0.47, +0.47 and +0.59 dB
+       at tt, ss_hot and ff_cold, the core current rises 64, 55 and 74%, and the supply power is 1.243,
+       1.127 and 1.408 mW. The input 1 dB compression point is -11.7 dBm at tt and -11.5 dBm at ss_hot,
+       and lies above -10 dBm at ff_cold. No gain step is proposed, because the gain holds within 1 dB up
+       to -12.5 dBm at all three corners.
    * - 26
      - With both bands in one rf run, an 868 MHz failure would void the 915 MHz rows of the same corner, and
        866.5 and 863 MHz were not points of the sweeps.
