@@ -84,7 +84,8 @@ fit, and the rf and model benches; 28 comes from that reading's runs in a fresh 
      - medium
      - The trim bench carries the calibration rows and the samples. The whole bench adds the tone at the
        four corners only.
-     - With the drawn cells extracted, make test takes 24.7 minutes on 8 cores (spec check 1275 s); per-bench times are not printed. Before the tone the steps stay coarse, and while it runs ngspice holds them near 19 ps. make tone-steps (whole bench at tt, schematic, outside CI) halves the step to 9.5 ps while the tone runs: the gain moves from 11.34 to 11.43 dB, 0.09 dB, just inside the 0.1 dB that the plan allows, so the bench reads about 0.1 dB low.
+     - With every cell drawn and extracted, one signoff run of signoff/emmol.toml took 591 s for its rows and 131 s for
+       its faults on 8 cores; per-bench times are not printed. Before the tone the steps stay coarse, and while it runs ngspice holds them near 19 ps. make tone-steps (whole bench at tt, schematic, outside CI) halves the step to 9.5 ps while the tone runs: the gain moves from 11.34 to 11.43 dB, 0.09 dB, just inside the 0.1 dB that the plan allows, so the bench reads about 0.1 dB low.
    * - 8
      - At ss_hot gm falls about 14% and cap_cmim rises 10% with the Cex code held, losing 2.4 to 2.7 dB of
        S21 and leaving 0.3 to 0.6 dB for extraction.
@@ -266,7 +267,9 @@ fit, and the rf and model benches; 28 comes from that reading's runs in a fresh 
      - make installs NumPy, pytest, KLayout's module and matplotlib into build/venv and puts its bin first on
        PATH for every Python command, signoff's command benches included. .ci/run installs python3 and its
        venv module from Debian's packages.
-     - {venv}
+     - A fresh clone beside the project with only the system's python3 (3.13) and the tools on PATH ran
+       make and then .ci/run, whose make test made build/venv and ran pytest there (200 passed, 3
+       xfailed) and every signoff configuration.
 
 Crossings
 ---------
