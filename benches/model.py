@@ -7,9 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from emmol.lna_bench import (BAND_HZ, F0_HZ, PORTS, SOURCE_OHM, BenchError, cex_sources, circuit, environment,
-                             idle_run, nodesets, read_table, require, settle, simulate, source_resistor,
-                             spot_noise_lines, trim_search)
+from emmol.board import BoardError, instance_line, subckt_lines
+from emmol.lna_bench import (F0_HZ, PORTS, SOURCE_OHM, BenchError, cex_sources, circuit, environment,
+                             idle_run, in_band_lines, nodesets, read_table, require, settle, simulate,
+                             source_resistor, spot_noise_lines, trim_search)
 from emmol.model_fit import (FitError, block_deck, fit_core, instance_lines, intercept, read_block_run, run_block,
                              tone_amplitudes, two_tone_window)
 
@@ -52,19 +53,10 @@ def open_pins():
 
 def board_line(top="lna"):
     """The top's instance of the board network, so that the model runs on the same board."""
-    inside = False
-    found = []
-    for line in LNA.read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == [".subckt", top]:
-            inside = True
-        elif fields[:1] == [".ends"]:
-            inside = False
-        elif inside and fields and fields[-1] == "lna_board":
-            found.append(line.strip())
-    if len(found) != 1:
-        raise BenchError(f"{top} in {LNA.name} holds {len(found)} instances of lna_board, not one")
-    return found[0]
+    try:
+        return instance_line(subckt_lines(top, LNA), f"{top} in {LNA.name}")
+    except BoardError as error:
+        raise BenchError(str(error)) from None
 
 
 def core_block(env, state):
@@ -116,32 +108,16 @@ def model_circuit(env, parameters):
     return lines
 
 
-def sparameter_lines():
-    """S11 worst in band and at 915 MHz as a complex reflection coefficient, and S21 at 915 MHz."""
-    return [
-        f"sp lin 27 {BAND_HZ[0]} {BAND_HZ[1]}",
-        "let s11 = db(s_1_1)",
-        "let s21 = db(s_2_1)",
-        "let s11_re = real(s_1_1)",
-        "let s11_im = imag(s_1_1)",
-        "meas sp s11_worst max s11",
-        f"meas sp s11_f0 find s11 at={F0_HZ}",
-        f"meas sp s11_re_f0 find s11_re at={F0_HZ}",
-        f"meas sp s11_im_f0 find s11_im at={F0_HZ}",
-        f"meas sp s21_f0 find s21 at={F0_HZ}",
-    ]
-
-
 SPARAMETER_KEYS = ("s11_worst", "s11_f0", "s11_re_f0", "s11_im_f0", "s21_f0")
 
 
 def transistor_sparameters(env, code, state):
-    return idle_run(env, "sparam", code, state, PORTS, sparameter_lines(), SPARAMETER_KEYS)
+    return idle_run(env, "sparam", code, state, PORTS, in_band_lines(), SPARAMETER_KEYS)
 
 
 def model_sparameters(env, parameters):
     lines = model_circuit(env, parameters) + PORTS
-    return require(simulate(env, "model_sparam", lines, sparameter_lines()), SPARAMETER_KEYS, "model_sparam")
+    return require(simulate(env, "model_sparam", lines, in_band_lines()), SPARAMETER_KEYS, "model_sparam")
 
 
 def reflection(figures):

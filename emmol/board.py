@@ -42,12 +42,17 @@ def defaults(path=BOARD):
     return assignments(fields[first:])
 
 
-def instance(lines, where):
-    """The one lna_board instance among netlist lines, as its nets and its parameters."""
-    found = [line.split() for line in lines if line.split() and "lna_board" in line.split()]
+def instance_line(lines, where):
+    """The one lna_board instance among netlist lines."""
+    found = [line.strip() for line in lines if "lna_board" in line.split()]
     if len(found) != 1:
         raise BoardError(f"{where} holds {len(found)} instances of lna_board, not one")
-    fields = found[0]
+    return found[0]
+
+
+def instance(lines, where):
+    """The one lna_board instance among netlist lines, as its nets and its parameters."""
+    fields = instance_line(lines, where).split()
     position = fields.index("lna_board")
     return fields[1:position], assignments(fields[position + 1:])
 

@@ -298,6 +298,25 @@ def idle_run(env, name, code, state, lines, control, keys=(), band=BAND_915):
     return figures
 
 
+def in_band_lines(band=BAND_915):
+    """Control lines that print S11 worst over the band's edges, and S11 and S21 at its centre.
+
+    S11 at the centre is also printed as its real and imaginary parts.
+    """
+    return [
+        f"sp lin {band.edge_points} {band.edges_hz[0]} {band.edges_hz[1]}",
+        "let s11 = db(s_1_1)",
+        "let s21 = db(s_2_1)",
+        "let s11_re = real(s_1_1)",
+        "let s11_im = imag(s_1_1)",
+        "meas sp s11_worst max s11",
+        f"meas sp s11_f0 find s11 at={band.centre_hz}",
+        f"meas sp s11_re_f0 find s11_re at={band.centre_hz}",
+        f"meas sp s11_im_f0 find s11_im at={band.centre_hz}",
+        f"meas sp s21_f0 find s21 at={band.centre_hz}",
+    ]
+
+
 def small_signal(env, code, state, name="sparam", band=BAND_915):
     control = [
         "sp lin 100 0.1e9 10e9",
@@ -306,12 +325,7 @@ def small_signal(env, code, state, name="sparam", band=BAND_915):
         "meas sp mu_min min mu",
         "meas sp mu_min_hz min_at mu",
         "meas sp mu_band_min min mu from=0.5e9 to=2e9",
-        f"sp lin {band.edge_points} {band.edges_hz[0]} {band.edges_hz[1]}",
-        "let s11 = db(s_1_1)",
-        "let s21 = db(s_2_1)",
-        "meas sp s11_worst max s11",
-        f"meas sp s21_f0 find s21 at={band.centre_hz}",
-    ]
+    ] + in_band_lines(band)
     return idle_run(env, name, code, state, PORTS, control,
                     ("mu_min", "mu_min_hz", "mu_band_min", "s11_worst", "s21_f0"), band)
 
