@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from emmol.lna_bench import F0_HZ, SOURCE_OHM, BenchError, environment, idle_run, read_table, settle, trim_search
-from emmol.model_fit import FitError, tone_amplitudes
+from emmol.model_fit import FitError, source_amplitude, to_dbm, tone_amplitudes
 
 # -35 to -10 dBm in 2.5 dB steps, with -20 dBm (IEEE 802.15.4's maximum input level) a point
 LEVELS_DBM = tuple(-35.0 + 2.5 * index for index in range(11))
@@ -33,15 +33,9 @@ IREF_A = 10e-6
 COLUMNS = ("time", "v(rfout)", "rf_current", "analog_current", "cal_current")
 
 
-def source_amplitude(level_dbm):
-    """EMF amplitude of a 50 ohm source with the given available power."""
-    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (level_dbm / 10))
-
-
 def gain_db(output_amplitude, level_dbm):
     """Transducer gain into the 50 ohm load, against the source's available power."""
-    output_w = output_amplitude ** 2 / (2 * SOURCE_OHM)
-    return 10 * math.log10(output_w / (1e-3 * 10 ** (level_dbm / 10)))
+    return to_dbm(output_amplitude, SOURCE_OHM) - level_dbm
 
 
 def windows(stop, frequency=F0_HZ, periods=WINDOW_PERIODS, count=2):
@@ -105,7 +99,7 @@ def tone_run(env, code, idle, level_dbm, name):
     end = stop + 10 * step
     file = f"{name}.txt"
     lines = [
-        f"vtone source 0 dc 0 sin(0 {source_amplitude(level_dbm):.6g} {F0_HZ})",
+        f"vtone source 0 dc 0 sin(0 {source_amplitude(level_dbm, SOURCE_OHM):.6g} {F0_HZ})",
         f"rsource source rfin {SOURCE_OHM}",
         f"rload rfout 0 {SOURCE_OHM}",
     ]

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: core fit, S21 and S11 against the transistors, IIP3"""
 
-import math
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from emmol.lna_bench import (F0_HZ, PORTS, SOURCE_OHM, BenchError, cex_sources, 
                              idle_run, in_band_lines, nodesets, read_table, require, settle, simulate,
                              source_resistor, spot_noise_lines, trim_search)
 from emmol.model_fit import (FitError, block_deck, fit_core, instance_lines, intercept, read_block_run, run_block,
-                             tone_amplitudes, two_tone_window)
+                             source_amplitude, tone_amplitudes, two_tone_window)
 
 LNA = ROOT / "spice" / "lna.sp"
 MIRROR = ROOT / "spice" / "lna_bias_mirror.sp"
@@ -136,8 +135,7 @@ def model_noise(env, parameters):
 
 def two_tone(env, circuit_lines, level_dbm, name):
     """Transient two-tone at a fixed maximum step, with each tone at the given available power."""
-    # available power of a source of EMF amplitude V into 50 ohm is V^2 / (8 R)
-    amplitude = math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (level_dbm / 10))
+    amplitude = source_amplitude(level_dbm, SOURCE_OHM)
     start, stop, step = two_tone_window(TONES_HZ)
     lines = circuit_lines + [
         f"vtone1 source1 0 dc 0 sin(0 {amplitude:.6g} {TONES_HZ[0]})",

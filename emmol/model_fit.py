@@ -325,6 +325,11 @@ def two_tone_window(tones, settle_windows=3, step_fraction=200):
     return start, start + window, step
 
 
+def source_amplitude(level_dbm, source_ohm=50.0):
+    """EMF amplitude of a source with the given available power, which is V^2 / (8 R)."""
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (level_dbm / 10))
+
+
 def to_dbm(amplitude, load_ohm=50.0):
     if not amplitude > 0:
         raise FitError(f"tone amplitude {amplitude} V is not positive")
