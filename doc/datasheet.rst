@@ -79,7 +79,7 @@ condition              range
 =====================  ===================================================
 vdd, vdd_rf, vdd_cal   1.14 to 1.26 V, one value for all three
 temperature            -20 to 85 C
-iref                   10 uA into the pin
+iref                   10 uA into the pin, settled before en rises
 clk                    1 MHz (rated), rail to rail
 source and load        50 ohm
 Cex code               2 (915 MHz band) or 1 (868 MHz band), held
@@ -92,9 +92,14 @@ best case). NF is referred to a 290 K source at every corner.
 Start-up and calibration
 ------------------------
 
-Bring up the supplies and iref with en low, then raise en. The logic synchronises en over two clock edges,
-turns the sense path on for three settle cycles, so that the reference sink's turn-on kick on iref has
-decayed, and then decides the five bits from the most significant one down. It changes the code on a rising edge, the comparator decides on the following falling edge, and the
+Bring up the supplies and iref with en low, then raise en. Raise en only once iref has settled at the pin.
+Every bench drives iref with no capacitance beyond the pin's own. Capacitance on the pin, such as a bench
+cable's, is charged by the reference current alone, and the DAC holds its step reference from the moment
+the sense path turns on, two clock edges after en, so a search that starts before the pin has settled trims
+the core current high.
+
+The logic synchronises en over two clock edges, turns the sense path on for three settle cycles, so that
+the reference sink's turn-on kick on iref has decayed, and then decides the five bits from the most significant one down. It changes the code on a rising edge, the comparator decides on the following falling edge, and the
 logic reads that decision on the next rising edge. After the last decision the sense path is turned off,
 and done rises one cycle later, once the bias loop has settled. Done therefore rises exactly eleven cycles
 after the first rising edge that samples en high, 11 to 12 us after en at 1 MHz. While sense_en is low the
@@ -124,7 +129,8 @@ core, the replica and the DAC from their schematic unit devices with every capac
 renumbers the devices that the benches read. Every MOS is at the kit's post-layout setting (pre_layout=0).
 The inductors are lumped. The netlist column names this as extracted. Rows marked allowance repeat the RF
 figures from the same state with the drawn cells' MOS at the kit's pre-layout allowance (pre_layout=1), the other end of the
-drawn input device's gate capacitance. Model rows come from the Verilog-A core model fitted in the same run.
+drawn input device's gate capacitance. The allowance applies to these netlists only, never to Magic's
+netlist of every finger (What is not covered). Model rows come from the Verilog-A core model fitted in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -745,9 +751,15 @@ What is not covered
 -------------------
 
 Extraction is capacitance only, so the wiring resistance in matched paths is computed by the layout scripts, and the inductors are ideal Q = 10 models with no
-substrate coupling. On Magic's netlist of every finger the rf bench reads 0.5 dB less S21 and 0.8 dB more
-return loss at tt (S11 -13.09 dB) than on the unit devices that CI uses, because the transistor model adds
-some capacitance once for each device. Both netlists meet every row. The DAC's reference sink runs 1.9% above ten times its
+substrate coupling. On Magic's netlist of every finger (pre_layout=0) for the input array, the core and the
+replica, the rf bench at tt trims to code 17 and reads NF 2.68 dB, S21 9.92 dB and S11 -13.50 dB, which is
+1.74 dB less S21 and 2.3 dB less return loss than the 11.66 dB and -15.77 dB of the unit devices that CI
+uses (``signoff sim`` of the rf bench at tt on a copy of signoff/emmol.toml whose only ``extracted`` key is
+the DAC's, because the bench reads the DAC's devices by name). The kit's model gives each one-finger device
+the outer fringe that it divides among a unit's fingers, about 229 fF more on M1. That netlist therefore
+already holds more gate capacitance than the allowance view, so the allowance is not added to it: the same
+run with the allowance added reads S11 -9.63 dB and S21 8.54 dB, because it counts the gate's extra
+capacitance twice. Magic's netlist has been run at tt only. The DAC's reference sink runs 1.9% above ten times its
 diode at ff_cold, because its drain sits 0.21 V above the diode's (dac bench, drawn DAC), which is most of
 the +1.55% that the trim reads there. The core current row holds, and the miss of the plan's 0.5%
 systematic trim budget is listed in signoff/pending. ngspice has no periodic noise analysis, so the noise of

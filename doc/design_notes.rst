@@ -273,9 +273,10 @@ s11_db, allowance        -15.18  -14.09  -13.31   -17.08
 =======================  ======  ======  =======  =======
 
 On Magic's own netlist (every finger a device, at pre_layout=0, rf bench at tt with no ``extracted`` key in a
-copy of the configuration) the same design reads NF 2.69 dB, S21 9.91 dB and S11 -13.08 dB. Magic gives
-every finger the outer fringe that the kit divides among a unit's fingers, so that netlist carries more
-gate and drain capacitance than either view.
+copy of the configuration, before the DAC and the comparator were drawn) the same design read NF 2.69 dB,
+S21 9.91 dB and S11 -13.08 dB. Magic gives every finger the outer fringe that the kit divides among a unit's
+fingers, so that netlist carries more gate and drain capacitance than either view. The datasheet (What is
+not covered) has the run with every cell drawn.
 
 S21 at ss_hot is 9.21 dB with the allowance, below the 9.5 dB that the plan keeps as design margin, and NF
 at ss_hot is 3.13 dB against 3.2 dB. Both are still inside the limits. The larger Ls also moved Zopt to

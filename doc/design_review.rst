@@ -270,6 +270,11 @@ fit, and the rf and model benches; 28 comes from that reading's runs in a fresh 
      - A fresh clone beside the project with only the system's python3 (3.13) and the tools on PATH ran
        make and then .ci/run, whose make test made build/venv and ran pytest there (200 passed, 3
        xfailed) and every signoff configuration.
+   * - 29
+     - Runs found Magic's per-finger figures older than Ls at 2.6 nH, and a high trim when iref settles late.
+     - medium
+     - Present figures; en after iref settles.
+     - rf on Magic's netlist at tt (datasheet); no bench puts capacitance on iref.
 
 Crossings
 ---------

@@ -47,7 +47,9 @@ were schematics.
 The post-layout view leaves the gate's coupling to its contacts and straps to the extraction, of which Magic
 finds only a part, so the drawn input device's real gate capacitance lies between that view and the same
 netlists with the kit's pre-layout allowance kept (pre_layout=1). The rf bench runs both, and every RF row
-holds in both. Rows marked "allowance" are the second view.
+holds in both. Rows marked "allowance" are the second view. The allowance view is the project's netlists at
+pre_layout=1, never Magic's per-finger netlist, which already holds more gate capacitance than the
+allowance view (datasheet, What is not covered).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -135,6 +137,12 @@ The analog top `lna` (spice/lna.sp) also has code0 to code4, sense_en and cmp as
 rtl/sar_cal.sv holds the logic, and spice/sar_cal_cosim.sp runs it inside ngspice through d_cosim and Icarus.
 
 ## Start-up sequence
+
+Bring up the supplies and iref with en low, then raise en, and raise it only once iref has settled at the
+pin. Every bench drives iref with no capacitance beyond the pin's own. Capacitance on the pin, such as a
+bench cable's, is charged by the reference current alone, and the DAC holds its step reference from the
+moment the sense path turns on, two clock edges after en, so a search that starts before the pin has
+settled trims the core current high.
 
 After en rises, the logic synchronises it over two clock edges and then turns the sense path on. The search
 starts three cycles later with the most significant bit, once the reference sink's turn-on kick on iref has
